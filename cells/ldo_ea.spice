@@ -1,0 +1,60 @@
+* ldo_ea: error amplifier with bias and enable
+.subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF IADP
+
+* enable inverter
+XMEP ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMEN ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* reference branch, 1 uA from IBIAS
+* long devices for mirror accuracy over the 1 uA to 12 uA ratios
+XMNB0 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
+* EN low: shunt IBIAS so every NMOS mirror is off
+XMNOFF IBIAS ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* PMOS bias, 2 uA
+XMNB1 PBIAS IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
+XMPB0 PBIAS PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+* EN low: PBIAS to VIN, tail and IBUF off
+XMPOFF PBIAS EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+
+* cascode bias: 1 uA into a long diode, one Vov above the cascodes' Vgs
+XMPB1 NCAS PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+XMNC0 NCAS NCAS GND GND sg13_hv_nmos w=1u l=10u ng=1
+
+* tail 12 uA (6x PBIAS)
+XMPT TAIL PBIAS VIN VIN sg13_hv_pmos w=12u l=4u ng=6
+
+* input pair: 20u/1u puts 6 uA near weak inversion, gm 75 to 92 uS (tt to ff_cold)
+* INP (feedback) is on the diode side, so a rising INP raises OUT
+XMP1 F1 INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
+XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
+
+* folding sinks, 8 uA each (6 uA pair current plus 2 uA cascode branch)
+XMN3 F1 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
+XMN4 F2 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
+
+* adaptive folding sinks: IADP grows with the load current, and the extra branch current
+* lowers the load's ro, so A0 falls and ea_out's pole rises with the crossover
+* 1 uA of IADP comes from PBIAS, so the gain is already cut at 1 to 5 mA while the slope
+* with load (and the load mirror's current, whose mismatch is a load-proportional offset)
+* stays small; 2/16 um keeps the sinks in strong inversion for the same reason
+XMPADP IADP PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+XMNA0 IADP IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
+XMN3A F1 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
+XMN4A F2 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
+
+* NMOS cascodes
+XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
+XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
+
+* PMOS load, simple mirror referenced to VIN
+* short L keeps ro low; with IADP, A0 runs from about 500 (0.1 mA) to 115 (50 mA)
+XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
+XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
+
+* EN low: ea_out to VIN so the follower is off
+XMPOUT OUT EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+
+* Iq,base to the mirror stage, 1 uA
+XMPBUF IBUF PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+.ends ldo_ea

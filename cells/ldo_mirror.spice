@@ -1,0 +1,25 @@
+* ldo_mirror: adaptive bias mirror stage
+.subckt ldo_mirror VIN GND SENSE IBUF GATE IADP
+
+* clamp bias, from the 1 uA of IBUF
+XMB IBUF IBUF GND GND sg13_hv_nmos w=1u l=2u ng=1
+
+* sense mirror, 1:1, Io/1000
+* MD1 and MD2 degenerate both sides alike and saturate near 70 uA (35x XMB), which clamps
+* the sensed current where the pass device enters triode in dropout
+XM1 SENSE SENSE S1 GND sg13_hv_nmos w=10u l=1u ng=2
+XMD1 S1 IBUF GND GND sg13_hv_nmos w=70u l=2u ng=10
+XM2 PD SENSE S2 GND sg13_hv_nmos w=10u l=1u ng=2
+XMD2 S2 IBUF GND GND sg13_hv_nmos w=70u l=2u ng=10
+
+* Iq,base copy, 2 uA
+XMB2 PD IBUF GND GND sg13_hv_nmos w=2u l=2u ng=1
+
+* pull-up into GATE, 1.5x (Isense + 2 uA)
+XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+XM4A GATE PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
+XM4B GATE PD VIN VIN sg13_hv_pmos w=10u l=1u ng=2
+
+* adaptive current to the error amplifier, 0.15x (Isense + 2 uA)
+XM5 IADP PD VIN VIN sg13_hv_pmos w=3u l=1u ng=1
+.ends ldo_mirror
