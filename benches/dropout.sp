@@ -1,0 +1,54 @@
+Outpost-Rail dropout and gate swing
+.include cells/outpost_rail.spice
+.param range=1
+.include benches/fixture.inc
+
+* pins follow the swept supply through 1 kOhm
+RENX sup en 1k
+RRNGX sup rng1 1k
+RT3X sup t3x 1k
+RT2X 0 t2x 1k
+RT1X 0 t1x 1k
+RT0X 0 t0x 1k
+
+* 50 mA load, with a current sink for the gate test
+RLOAD vout load {vnom/50m}
+VLOAD load 0 0
+ISINK vout 0 PWL(0 0 1 0)
+CL vout cesr 1u
+RESR cesr 0 0.1
+XDUT vin 0 vout vref ibias en rng1 t3x t2x t1x t0x outpost_rail
+
+.control
+save v(sup) v(vout) v(xdut.xreg.gate)
+
+* regulated output at 3.6 V
+alter vsup dc = 3.6
+op
+set vreg = "$&v(vout)"
+echo "vout at 3.6 V $vreg"
+
+* lower the supply until VOUT has fallen 1 %
+dc vsup 3.6 1.8 -0.005
+let drop = v(vout) - 0.99*$vreg
+meas dc vin_do when drop=0 fall=1
+let dropout_mv = 1000*(vin_do - 0.99*$vreg)
+print dropout_mv
+
+* loop driven to its limit at 2.6 V: VREF raised, 50 mA from a sink
+* Ramp into the test condition in a transient rather than solve it, because a cold op
+* near dropout or with the amplifier at its rail does not converge at ss_cold.
+alter vsup dc = 3.6
+alter rload = 1meg
+alter @isink[pwl] = [ 0 0 20u 50m ]
+alter @vsup[pwl] = [ 0 3.6 20u 3.6 120u 2.6 ]
+alter @vref0[pwl] = [ 0 0.6 120u 0.6 220u 0.9 ]
+tran 0.5u 250u
+let last = length(v(vout)) - 1
+let gate_low_v = v(xdut.xreg.gate)[last]
+let vout_limit = v(vout)[last]
+let vin_limit = v(sup)[last]
+echo "vin $&vin_limit vout $&vout_limit with the loop at its limit"
+print gate_low_v
+.endc
+.end
