@@ -2,7 +2,7 @@ Crossing corners and mode changes
 =================================
 
 The block benches were run once outside CI at corners that cross the
-specification's ranges (`make crossings` on the circuit of commit 3cc95cb,
+specification's ranges (`make crossings` on the circuit of commit 3c188b0,
 configuration `review/crossings.toml`, schematic; the tt and ff_cold rows of
 the mode changes come from `signoff sim review/crossings.toml mode_change`
 on the same circuit). Each row below is the worst figure over

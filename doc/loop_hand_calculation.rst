@@ -72,13 +72,15 @@ PM = 90 - 18 - 3.7 + 19 + 4.7 - 9 = 83 deg.
 Against the loop bench
 ----------------------
 
-The loop bench at ff_cold, 50 mA, 10 mOhm, 1.2 V range (schematic, signoff
-sim of the loop bench) gives a DC loop gain of 45.7 dB, f_c = 1.32 MHz and a
+The loop bench at ff_cold, 50 mA, 10 mOhm, 1.2 V range (schematic, the CI
+run of commit 3c188b0) gives a DC loop gain of 45.7 dB, f_c = 1.32 MHz and a
 phase margin of 71 deg. The gain and the crossover agree with the hand
 figures. The hand estimate of the margin is 12 deg high; the poles it leaves
 out (the folding nodes of the amplifier, the mirror stage's PD node in the
-sense path) account for the difference, and none of them was sized from it.
+sense path) are the likely cause; they were not measured one by one, and none
+of them was sized from the estimate.
 
 The tightest loads are no longer at 50 mA but at 1 to 5 mA in the 1.2 V
 range, where A0 is still about 250 to 400 and p_ea is near 1 to 2 MHz. The
-loop bench gives 55 to 61 deg there at every corner.
+lowest margin of each corner falls there, 55 to 61 deg, always with 10 mOhm
+of ESR in the 1.2 V range (same CI run).

@@ -44,8 +44,8 @@ in `cells/`; only the divider and the mux are typed out by
 
 ## Results
 
-The figures below come from the CI run of commit 3cc95cb on a clean clone
-(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-24). All
+The figures below come from the CI run of commit 3c188b0 on a clean clone
+(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). All
 are from the schematic with estimated wire loads; nothing is extracted yet.
 The tt column is the worst value at the typical corner, the next column the
 worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the
@@ -94,8 +94,8 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-26 min 31 s, of which the spec check of `signoff run` took 1585 s, mostly for
-the 60 trim samples.
+33 min 0 s (commit 3c188b0, 2026-12-25), of which the spec check of
+`signoff run` took 1971 s, mostly for the 60 trim samples.
 The verdict is SIGNOFF OPEN: every binding row is met except model_agreement,
 whose model is not built yet and which stands in `signoff/pending` with the
 other parts not built yet.
