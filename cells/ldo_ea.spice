@@ -1,17 +1,18 @@
 * ldo_ea: error amplifier with bias and enable
 .subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF IADP
 
-* enable inverter
+* enable inverter: drives only XMNOFF's gate, so near minimum; PMOS twice as wide for its lower mobility
 XMEP ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * reference branch, 1 uA from IBIAS
 * long devices for mirror accuracy over the 1 uA to 12 uA ratios
 XMNB0 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
-* EN low: shunt IBIAS so every NMOS mirror is off
+* EN low: shunt IBIAS so every NMOS mirror is off; 1u/0.45u drops only mV at the 1 uA of IBIAS
 XMNOFF IBIAS ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 
-* PMOS bias, 2 uA
+* PMOS bias, 2 uA: XMNB1 is 2x XMNB0 at the same L; XMPB0 is the PMOS diode that the
+* 1u/4u copies (1 uA each) and the 12u/4u tail (12 uA) take their ratios from
 XMNB1 PBIAS IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
 XMPB0 PBIAS PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 * EN low: PBIAS to VIN, tail and IBUF off
@@ -43,7 +44,8 @@ XMNA0 IADP IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
 XMN3A F1 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
 XMN4A F2 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
 
-* NMOS cascodes
+* NMOS cascodes: wide and short so their source (the folding node) adds little capacitance
+* and its pole stays far above the crossover, with little Vgs headroom taken from the sinks
 XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
 XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 
@@ -52,7 +54,8 @@ XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
 XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
 
-* EN low: ea_out to VIN so the follower is off
+* EN low: ea_out to VIN so the follower is off; only leakage to overcome with the
+* amplifier's currents off, so near minimum to keep its drain capacitance off ea_out
 XMPOUT OUT EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * Iq,base to the mirror stage, 1 uA

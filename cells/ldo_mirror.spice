@@ -1,25 +1,25 @@
 * ldo_mirror: adaptive bias mirror stage
 .subckt ldo_mirror VIN GND SENSE IBUF GATE IADP
 
-* clamp bias, from the 1 uA of IBUF
+* clamp bias, from the 1 uA of IBUF; L=2u as XMD1, XMD2 and XMB2 so their ratios hold
 XMB IBUF IBUF GND GND sg13_hv_nmos w=1u l=2u ng=1
 
-* sense mirror, 1:1, Io/1000
-* MD1 and MD2 degenerate both sides alike and saturate near 70 uA (35x XMB), which clamps
+* sense mirror, 1:1, Io/1000: equal sizes, wide so Vgs stays small at the full sensed current
+* MD1 and MD2 degenerate both sides alike and saturate near 70 uA (70x XMB's 1 uA), which clamps
 * the sensed current where the pass device enters triode in dropout
 XM1 SENSE SENSE S1 GND sg13_hv_nmos w=10u l=1u ng=2
 XMD1 S1 IBUF GND GND sg13_hv_nmos w=70u l=2u ng=10
 XM2 PD SENSE S2 GND sg13_hv_nmos w=10u l=1u ng=2
 XMD2 S2 IBUF GND GND sg13_hv_nmos w=70u l=2u ng=10
 
-* Iq,base copy, 2 uA
+* Iq,base copy, 2 uA: 2x XMB
 XMB2 PD IBUF GND GND sg13_hv_nmos w=2u l=2u ng=1
 
-* pull-up into GATE, 1.5x (Isense + 2 uA)
+* pull-up into GATE, 1.5x (Isense + 2 uA): XM4A + XM4B is 30u against XM3's 20u at the same L
 XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XM4A GATE PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XM4B GATE PD VIN VIN sg13_hv_pmos w=10u l=1u ng=2
 
-* adaptive current to the error amplifier, 0.15x (Isense + 2 uA)
+* adaptive current to the error amplifier, 0.15x (Isense + 2 uA): 3u against XM3's 20u
 XM5 IADP PD VIN VIN sg13_hv_pmos w=3u l=1u ng=1
 .ends ldo_mirror
