@@ -149,3 +149,8 @@ Fix: the trim bench reaches such a point by a DC sweep of temperature in five
 steps from 27 C (from 40 C for a point at 27 C), which carries each solution
 to the next, and takes VOUT from the last step. In the next CI run every
 sample finished and the worst trimmed error was 1.16 % (ss_hot).
+
+The first form of this fallback read only VIN and VOUT from the sweep's last
+step, so a sweep that ended on a wrong internal state could pass unseen. It
+now writes the sweep as an ASCII raw file, removed before each sweep, and
+checks every node of the last step as it does for an operating point.

@@ -306,3 +306,109 @@ def test_bench_fails_when_the_last_attempt_hangs():
     session = ScriptedSession([log("Note: Transient op started\n", "1.7e+00"), trim_bench.TimedOut("no answer")])
     with pytest.raises(trim_bench.TimedOut, match="range 1 code 5"):
         session.operating_point(POINT)
+
+
+# Temperature sweep fallback: every node of the last step, from an ASCII raw file
+
+SWEEP_POINT = trim_bench.Point(output_range=0, code=9, vin=2.7, iload=1e-4, temp=-40.0)
+
+# ngspice writes a tab before each value, the step index before the first value of a step,
+# and an empty line between steps
+RAW_HEADER = """\
+Title: * outpost-rail trim testbench
+Date: Fri Dec 25 01:41:17  2026
+Command: ngspice-45
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 5
+No. Points: {points}
+Variables:
+\t0\ttemp-sweep\ttemp-sweep
+\t1\tv(vin)\tvoltage
+\t2\tv(vout)\tvoltage
+\t3\tv(xdut.xreg.gate)\tvoltage
+\t4\ti(vin)\tcurrent
+Values:
+"""
+
+
+def raw(temps=(27.0, 13.6, 0.2, -13.2, -26.6, -40.0), vin=2.7, gate=1.9, end_temp=None):
+    """A sweep whose VOUT is 1.2100 V at its first step and 1.2000 V at its last, which is the one read."""
+    steps = []
+    for index, temp in enumerate(temps):
+        last = index == len(temps) - 1
+        temp = end_temp if last and end_temp is not None else temp
+        vout = 1.2 + 0.002 * (len(temps) - 1 - index)
+        steps.append(f" {index}\t{temp:.15e}\n\t{vin:.15e}\n\t{vout:.15e}\n\t{gate if last else 1.9:.15e}\n"
+                     f"\t-1.0e-04\n\n")
+    return RAW_HEADER.format(points=len(temps)) + "".join(steps)
+
+
+def test_sweep_reads_vout_at_the_last_step(tmp_path):
+    (tmp_path / "sweep.raw").write_text(raw())
+    assert trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT) == pytest.approx(1.2, abs=1e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    (raw(gate=3.3), "xdut.xreg.gate at 3.3 V, beyond the supply"),
+    (raw(gate=-0.7), "xdut.xreg.gate at -0.7 V, beyond the supply"),
+    (raw(end_temp=27.0), "ended at temp-sweep 27, not at -40 C"),
+    (raw(vin=3.3), "ran with VIN 3.3 V"),
+    (raw(temps=(27.0, 0.0, -40.0)), "gave 3 steps, not 6"),
+    (raw().replace("\t-1.0e-04\n\n", "\t-1.0e-04\n", 6)[:-40], "cut short"),
+    (raw().replace("\t2\tv(vout)\tvoltage", "\t2\tv(vdd)\tvoltage"), "printed no VOUT or VIN"),
+    (raw().replace("1.200000000000000e+00", "1.2x"), "not a number"),
+    (raw().replace("No. Points: 6", "No. Points: six"), "no variable or point count"),
+    ("Error: no such vector\n", "no variable list"),
+])
+def test_sweep_rejects_a_bad_or_false_end(tmp_path, text, message):
+    (tmp_path / "sweep.raw").write_text(text)
+    with pytest.raises(trim_bench.BenchError, match=message):
+        trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT)
+
+
+def test_sweep_fails_without_a_raw_file(tmp_path):
+    with pytest.raises(trim_bench.BenchError, match="cannot read"):
+        trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT)
+
+
+NOT_SIMULATED = log().replace("No. of Data Rows : 1\n", "Error: The operating point could not be simulated "
+                                                          "successfully.\n")
+
+
+class SweepingSession(ScriptedSession):
+    """A scripted session whose sweep answer writes the raw file, as ngspice's write command does."""
+
+    def __init__(self, logs, folder, sweep_file):
+        super().__init__(logs)
+        self.deck = folder / "trim.sp"
+        self.sweeps = 0
+        self.sweep_file = sweep_file
+
+    def run(self, commands, seconds=trim_bench.LOAD_SECONDS):
+        if any(command.startswith("dc temp") for command in commands) and self.sweep_file is not None:
+            (self.deck.parent / trim_bench.SWEEP_RAW).write_text(self.sweep_file)
+        return super().run(commands, seconds)
+
+
+def test_bench_sweeps_to_a_point_that_no_op_solves(tmp_path, capsys):
+    session = SweepingSession([NOT_SIMULATED, "Reference value :  2.70000e+01\nNo. of Data Rows : 6\n"], tmp_path,
+                              raw())
+    assert session.operating_point(SWEEP_POINT) == pytest.approx(1.2, abs=1e-12)
+    assert session.sweeps == 1
+    sweep = session.sent[-1]
+    assert "dc temp 27 -40 -13.4" in sweep
+    assert sweep[-2:] == ["set filetype=ascii", f"write {trim_bench.SWEEP_RAW}"]
+
+
+def test_bench_does_not_read_an_earlier_sweep_file(tmp_path):
+    (tmp_path / trim_bench.SWEEP_RAW).write_text(raw())
+    session = SweepingSession([NOT_SIMULATED, "No. of Data Rows : 6\n"], tmp_path, None)
+    with pytest.raises(trim_bench.BenchError, match="cannot read"):
+        session.operating_point(SWEEP_POINT)
+
+
+def test_bench_fails_a_sweep_that_ends_on_a_false_solution(tmp_path):
+    session = SweepingSession([NOT_SIMULATED, "No. of Data Rows : 6\n"], tmp_path, raw(gate=3.4))
+    with pytest.raises(trim_bench.BenchError, match="xdut.xreg.gate at 3.4 V"):
+        session.operating_point(SWEEP_POINT)

@@ -55,10 +55,11 @@ ATTEMPTS = ((("option noopiter",), 60), ((), 600))
 
 # An op that no stepping solves (light load at -40 C, now and then at 27 C) is
 # reached instead by a DC sweep of temperature from a nearby start, which
-# carries each solution over to the next step.
+# carries each solution over to the next step. The sweep is written as an ASCII
+# raw file, so that every node of its last step is checked as an op's are.
 SWEEP_STEPS = 5
 SWEEP_START_OFFSET = 13.0
-SWEEP_VALUE = re.compile(r"^(trim_points|trim_vin|trim_vout) = (\S+)$", re.MULTILINE)
+SWEEP_RAW = "trim_sweep.raw"
 
 DECK = """\
 * Outpost-Rail trim testbench
@@ -173,21 +174,75 @@ def read_vout(text, point):
             values[name] = float(number)
         except ValueError:
             raise BenchError(f"operating point at {point} printed {name} as {number!r}") from None
-    if "vout" not in values or "vin" not in values:
-        raise BenchError(f"operating point at {point} printed no VOUT or VIN")
+    return checked_vout(values, point, f"operating point at {point}")
 
-    # Check the supply, the output and the nodes
+
+def checked_vout(values, point, what):
+    """VOUT from the node voltages {name: volts} of one solution, after checking the supply, VOUT and every node."""
+    if "vout" not in values or "vin" not in values:
+        raise BenchError(f"{what} printed no VOUT or VIN")
     if abs(values["vin"] - point.vin) > 1e-6:
-        raise BenchError(f"operating point at {point} ran with VIN {values['vin']:g} V")
+        raise BenchError(f"{what} ran with VIN {values['vin']:g} V")
     vout = values["vout"]
     if not VOUT_PLAUSIBLE[0] <= vout <= VOUT_PLAUSIBLE[1]:
-        raise BenchError(f"operating point at {point} gave VOUT {vout:g} V, outside {VOUT_PLAUSIBLE[0]} to "
+        raise BenchError(f"{what} gave VOUT {vout:g} V, outside {VOUT_PLAUSIBLE[0]} to "
                          f"{VOUT_PLAUSIBLE[1]} V, so the regulator did not start or the solution is false")
     for name, volts in values.items():
         if not -NODE_MARGIN_V <= volts <= point.vin + NODE_MARGIN_V:
-            raise BenchError(f"operating point at {point} left {name} at {volts:g} V, beyond the supply, "
+            raise BenchError(f"{what} left {name} at {volts:g} V, beyond the supply, "
                              f"so it floats or the solution is false")
     return vout
+
+
+def read_sweep_end(path, point):
+    """VOUT at the last step of a temperature sweep to point, from ngspice's ASCII raw file, after the checks of
+    checked_vout on every node of that step."""
+    what = f"temperature sweep to {point}"
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{what}: cannot read {path}: {error.strerror or error}") from None
+
+    # Read the header
+    header = {}
+    for number, line in enumerate(lines):
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise BenchError(f"{what}: {path} has no variable list, so it is not an ASCII raw file")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{what}: {path} gives no variable or point count") from None
+    if points != SWEEP_STEPS + 1:
+        raise BenchError(f"{what} gave {points} steps, not {SWEEP_STEPS + 1}")
+
+    # Read the variables and the values of the last step
+    names = lines[number + 1:number + 1 + count]
+    values_at = number + 1 + count
+    rows = [line for line in lines[values_at + 1:] if line.strip()]
+    block = rows[(points - 1) * count:]
+    if lines[values_at:values_at + 1] != ["Values:"] or len(names) != count or len(rows) != points * count:
+        raise BenchError(f"{what}: {path} is cut short or is not an ASCII raw file")
+    fields = [name.split() for name in names]
+    try:
+        last = [float(line.split()[-1]) for line in block]
+        first_index = int(block[0].split()[0])
+    except (ValueError, IndexError):
+        raise BenchError(f"{what}: {path} holds a value that is not a number") from None
+    if first_index != points - 1 or any(len(field) != 3 for field in fields):
+        raise BenchError(f"{what}: {path} is not laid out as an ASCII raw file")
+    if fields[0][1] != "temp-sweep" or abs(last[0] - point.temp) > 0.01:
+        raise BenchError(f"{what} ended at {fields[0][1]} {last[0]:g}, not at {point.temp:g} C")
+
+    # Keep the node voltages, named as an op prints them
+    values = {}
+    for (_, name, kind), volts in zip(fields, last):
+        if kind == "voltage":
+            values[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = volts
+    return checked_vout(values, point, what)
 
 
 class Session:
@@ -275,26 +330,15 @@ class Session:
         """VOUT at point from the last step of a DC temperature sweep that ends at its temperature."""
         start = TRIM_TEMP if point.temp != TRIM_TEMP else TRIM_TEMP + SWEEP_START_OFFSET
         step = (point.temp - start) / SWEEP_STEPS
+        # Remove the last sweep's file first, so that a sweep that writes none cannot be read from it
+        raw = self.deck.parent / SWEEP_RAW
+        raw.unlink(missing_ok=True)
         text = self.run(["reset", "destroy all", *point.commands(), f"dc temp {start:g} {point.temp:g} {step:.6g}",
-                         "let trim_points = length(v(vout))", "let trim_last = trim_points - 1",
-                         "let trim_vin = v(vin)[trim_last]", "let trim_vout = v(vout)[trim_last]",
-                         "print trim_points", "print trim_vin", "print trim_vout"], ATTEMPTS[-1][1])
+                         "set filetype=ascii", f"write {SWEEP_RAW}"], ATTEMPTS[-1][1])
         problem = first_match(FAILED, text) or first_match(NOT_CONVERGED, text)
         if problem:
             raise BenchError(f"temperature sweep to {point} failed: {problem}")
-        values = {name: number for name, number in SWEEP_VALUE.findall(text)}
-        try:
-            points, vin, vout = (float(values[name]) for name in ("trim_points", "trim_vin", "trim_vout"))
-        except (KeyError, ValueError):
-            raise BenchError(f"temperature sweep to {point} printed no VIN, VOUT or step count") from None
-        if round(points) != SWEEP_STEPS + 1:
-            raise BenchError(f"temperature sweep to {point} gave {points:g} steps, not {SWEEP_STEPS + 1}")
-        if abs(vin - point.vin) > 1e-6:
-            raise BenchError(f"temperature sweep to {point} ran with VIN {vin:g} V")
-        if not VOUT_PLAUSIBLE[0] <= vout <= VOUT_PLAUSIBLE[1]:
-            raise BenchError(f"temperature sweep to {point} gave VOUT {vout:g} V, outside {VOUT_PLAUSIBLE[0]} to "
-                             f"{VOUT_PLAUSIBLE[1]} V")
-        return vout
+        return read_sweep_end(raw, point)
 
     def plain_operating_point(self, point):
         # Reload the circuit before every op. Otherwise an op starts from the state
