@@ -64,6 +64,8 @@ end
 let inrush_ma = 1e3*vecmax(i(vamm)*after)
 
 let vend_v = v(vout)[$&last]
-print ioff_ua vout_off_v settle_us overshoot_pct vend_v vmax_v inrush_ma
+* the end of the run against the enabled operating point: a still-moving output shows here
+let end_err_pct = 100*abs(vend_v/vfinal_v - 1)
+print ioff_ua vout_off_v settle_us overshoot_pct vend_v vmax_v inrush_ma end_err_pct
 .endc
 .end

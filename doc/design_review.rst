@@ -80,8 +80,8 @@ run.
    * - C2
      - A start-up bench that takes its last sample as the final value can call a still-falling output settled.
      - major
-     - The startup bench takes the final value from an op with EN high at the same corner, range and load, and a run that ends outside 1 % gives the full 250 us.
-     - startup bench
+     - The startup bench takes the final value from an op with EN high at the same corner, range and load, and a run that ends outside 1 % gives the full 250 us. The project row startup_end holds the output at the end of the run within 1 % of that operating point.
+     - startup bench, row startup_end at every corner
    * - C3
      - Most trim codes are never checked, so a swapped tap pair or a reversed trim direction passes every row.
      - major
