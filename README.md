@@ -44,7 +44,7 @@ in `cells/`; only the divider and the mux are typed out by
 
 ## Results
 
-The figures below come from the CI run of commit 3c188b0 on a clean clone
+The figures below come from the CI run of commit 6a55e39 on a clean clone
 (`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). All
 are from the schematic with estimated wire loads; nothing is extracted yet.
 The tt column is the worst value at the typical corner, the next column the
@@ -60,7 +60,7 @@ trim rows hold 12 mismatch samples at each corner.
 | phase_margin | at least 45 deg | 55.6 deg | 55.0 deg | met |
 | undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 12.1 mV | 16.2 mV | met |
 | settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
-| dropout at 50 mA, 1.8 V | at most 800 mV | 578 mV | 745 mV | met |
+| dropout at 50 mA, 1.8 V | at most 800 mV | 577 mV | 745 mV | met |
 | gate_low at 2.6 V, 50 mA | at most 1.3 V | 1.07 V (printed, judged at ss_cold only) | 1.14 V (ss_cold) | met |
 | psrr at 1 kHz, 1 mA | at least 50 dB | 67.9 dB | 66.8 dB | met |
 | ground_current at 100 uA | at most 40 uA | 36.4 uA | tt only | met |
@@ -71,6 +71,7 @@ trim rows hold 12 mismatch samples at each corner.
 | model_agreement | at most 15 % | no model yet | | open, in `signoff/pending` |
 | core_area | printed | not drawn yet | | not measured (stretch) |
 | trim_codes (project), every code against its step | at most 0.25 % | 0.12 % | tt only | met |
+| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.0002 % | 0.0004 % | met |
 | tap_ratio (project), divider and mux | at most 0.05 % | 0.002 % | 0.016 % | met |
 
 The iq bench also prints the ground current against load at tt: 35.7, 40.3,
@@ -94,8 +95,11 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-33 min 0 s (commit 3c188b0, 2026-12-25), of which the spec check of
-`signoff run` took 1971 s, mostly for the 60 trim samples.
+62 min 35 s (commit 6a55e39, 2026-12-25), of which the spec check of
+`signoff run` took 3743 s, mostly for the 60 trim samples (170 to 670 s
+each, eight at a time). The clone had no `../shared` beside it, so the run's
+lock check was not applicable there; `signoff lock` in the working checkout,
+which has it, printed LOCK PASS.
 The verdict is SIGNOFF OPEN: every binding row is met except model_agreement,
 whose model is not built yet and which stands in `signoff/pending` with the
 other parts not built yet.
