@@ -154,3 +154,11 @@ The first form of this fallback read only VIN and VOUT from the sweep's last
 step, so a sweep that ended on a wrong internal state could pass unseen. It
 now writes the sweep as an ASCII raw file, removed before each sweep, and
 checks every node of the last step as it does for an operating point.
+
+The trim deck first typed its own copy of the benches' fixture and set its
+own shunt of 100 TOhm over the 10 TOhm of the [spice] options. It now
+includes benches/fixture.inc and keeps the shared shunt. In one run of the
+trim bench at ss_cold and one at tt (`signoff sim ... trim`, schematic) no
+point needed the temperature sweep, against 1 to 7 a sample at ss_cold
+before, and every sample's error moved by less than 0.002 %, inside the
+solver's tolerance.

@@ -222,7 +222,7 @@ def test_bench_rejects_a_node_beyond_the_supply(gate):
 def test_bench_sets_pins_and_load_from_the_point():
     commands = POINT.commands()
     assert "option temp=125" in commands
-    assert "alter vin dc=2.7" in commands
+    assert "alter vsup dc=2.7" in commands
     assert "alter vrange dc=2.7" in commands
     assert [line for line in commands if line.startswith("alter vt")] == [
         "alter vt3 dc=0", "alter vt2 dc=2.7", "alter vt1 dc=0", "alter vt0 dc=2.7"]

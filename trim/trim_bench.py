@@ -17,6 +17,7 @@ import select_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "cells/outpost_rail.spice"
+FIXTURE = "benches/fixture.inc"
 
 TRIM_TEMP = 27.0
 TRIM_VIN = 3.3
@@ -67,36 +68,20 @@ DECK = """\
 .include "{netlist}"
 .include "{top}"
 
-* supply and reference
-VIN vin 0 {vin}
-VREF vref_source 0 0.6
-RREF vref_source vref 10k
-IBIAS vin ibias 1u
-RBIAS vin ibias 20Meg
+* the benches' fixture (supply VSUP, reference, bias, range and trim pins) in the 1.2 V range;
+* the header gives vdd, and every point sets the supply, range and code by alter
+.param range=0
+.include "{fixture}"
 
-* static pins, each through 1 kOhm
 VEN en_source 0 {vin}
 REN en_source en 1k
-VRANGE range_source 0 0
-RRANGE range_source range 1k
-VT3 t3_source 0 {vin}
-RT3 t3_source t3 1k
-VT2 t2_source 0 0
-RT2 t2_source t2 1k
-VT1 t1_source 0 0
-RT1 t1_source t1 1k
-VT0 t0_source 0 0
-RT0 t0_source t0 1k
-
-XDUT vin 0 vout vref ibias en range t3 t2 t1 t0 outpost_rail
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
 RLOAD vout 0 {rload}
 
-* Tie every node to ground through 100 Tohm. Without it gmin stepping fails on
-* the divider string at many points, and source stepping can then take minutes.
-* The shunts move VOUT by less than the solver tolerance. A node that would
-* float no longer makes the matrix singular, so the bench checks that every
-* node stays within the supply instead.
-.option rshunt=1e14
+* The [spice] options tie every node to ground through 10 Tohm (rshunt), which lets
+* gmin stepping through the divider string. The shunts move VOUT by less than the
+* solver tolerance. A node that would float no longer makes the matrix singular, so
+* the bench checks that every node stays within the supply instead.
 .end
 """
 
@@ -138,7 +123,7 @@ class Point:
         def level(high):
             return f"{self.vin if high else 0:g}"
 
-        lines = [f"option temp={self.temp:g}", f"alter vin dc={self.vin:g}", f"alter ven dc={self.vin:g}",
+        lines = [f"option temp={self.temp:g}", f"alter vsup dc={self.vin:g}", f"alter ven dc={self.vin:g}",
                  f"alter vrange dc={level(self.output_range)}"]
         lines += [f"alter vt{bit} dc={level(self.code >> bit & 1)}" for bit in (3, 2, 1, 0)]
         lines.append(f"alter rload resistance={self.rload:.6g}")
@@ -466,7 +451,8 @@ def main(argv=None):
         except ValueError:
             raise BenchError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
         top = (ROOT / args.top).resolve()
-        for path in (header, netlist, top):
+        fixture = (ROOT / FIXTURE).resolve()
+        for path in (header, netlist, top, fixture):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
         print(f"trim: corner {os.environ['SIGNOFF_CORNER']}, {temp:g} C, "
@@ -474,7 +460,8 @@ def main(argv=None):
 
         # Write the deck
         deck = folder / "trim.sp"
-        deck.write_text(DECK.format(header=header.resolve(), netlist=netlist.resolve(), top=top, vin=TRIM_VIN,
+        deck.write_text(DECK.format(header=header.resolve(), netlist=netlist.resolve(), top=top, fixture=fixture,
+                                    vin=TRIM_VIN,
                                     rload=f"{select_code.VNOM[0] / TRIM_LOAD:g}"))
 
         # Run one session for the whole sample
