@@ -5,7 +5,7 @@ The plan was reviewed before the first circuit, by hand calculation, and a
 second set of cases was read from the plan and the specification later. The
 table keeps each finding that held, what was done about it, and the test or
 run that covers it now. Severity is the review's. Measured figures are from
-the schematic, in the CI run of commit 6a55e39, unless a row names another
+the schematic, in the CI run of commit d506abc, unless a row names another
 run.
 
 .. list-table::

@@ -73,7 +73,7 @@ Against the loop bench
 ----------------------
 
 The loop bench at ff_cold, 50 mA, 10 mOhm, 1.2 V range (schematic, the CI
-run of commit 6a55e39) gives a DC loop gain of 45.7 dB, f_c = 1.32 MHz and a
+run of commit d506abc) gives a DC loop gain of 45.7 dB, f_c = 1.32 MHz and a
 phase margin of 71 deg. The gain and the crossover agree with the hand
 figures. The hand estimate of the margin is 12 deg high; the poles it leaves
 out (the folding nodes of the amplifier, the mirror stage's PD node in the

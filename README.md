@@ -44,7 +44,7 @@ in `cells/`; only the divider and the mux are typed out by
 
 ## Results
 
-The figures below come from the CI run of commit 6a55e39 on a clean clone
+The figures below come from the CI run of commit d506abc on a clean clone
 (`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). All
 are from the schematic with estimated wire loads; nothing is extracted yet.
 The tt column is the worst value at the typical corner, the next column the
@@ -55,8 +55,8 @@ trim rows hold 12 mismatch samples at each corner.
 |---|---|---|---|---|
 | function_tt, output error at code 8 | at most 1.5 % | 0.84 % | 0.84 % (tt only) | met |
 | function, output error at code 8 | at most 3 % | 0.84 % | 1.03 % | met |
-| trim_error, error after trim | at most 1.5 % | 1.01 % | 1.16 % | met |
-| untrimmed_error, error before trim | printed | 1.99 % | 2.13 % | printed |
+| trim_error, error after trim | at most 1.5 % | 1.01 % | 1.15 % | met |
+| untrimmed_error, error before trim | printed | 1.98 % | 2.13 % | printed |
 | phase_margin | at least 45 deg | 55.6 deg | 55.0 deg | met |
 | undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 12.1 mV | 16.2 mV | met |
 | settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
@@ -95,11 +95,10 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-62 min 35 s (commit 6a55e39, 2026-12-25), of which the spec check of
-`signoff run` took 3743 s, mostly for the 60 trim samples (170 to 670 s
-each, eight at a time). The clone had no `../shared` beside it, so the run's
-lock check was not applicable there; `signoff lock` in the working checkout,
-which has it, printed LOCK PASS.
+56 min 9 s (commit d506abc, 2026-12-25), of which the spec check of
+`signoff run` took 3354 s, mostly for the 60 trim samples (118 to 636 s
+each, eight at a time). The run's lock check compared 2 of 2 locked files
+and passed.
 The verdict is SIGNOFF OPEN: every binding row is met except model_agreement,
 whose model is not built yet and which stands in `signoff/pending` with the
 other parts not built yet.
