@@ -11,9 +11,13 @@ RT2X 0 t2x 1k
 RT1X 0 t1x 1k
 RT0X 0 t0x 1k
 
-* 50 mA load, with a current sink for the gate test
+* 50 mA load: a resistor for the regulated point, sinks for the sweep and the gate test
 RLOAD vout load {vnom/50m}
 VLOAD load 0 0
+* The sweep's sink eases off below 0.1 V, so that stepping towards the operating point
+* cannot drive VOUT negative; at the regulated output it draws 50 mA to within 1e-12.
+VSWEEP sweep_on 0 0
+BSWEEP vout 0 I = 50m*v(sweep_on)*tanh(v(vout)/0.05)
 ISINK vout 0 PWL(0 0 1 0)
 CL vout cesr 1u
 RESR cesr 0 0.1
@@ -28,7 +32,9 @@ op
 set vreg = "$&v(vout)"
 echo "vout at 3.6 V $vreg"
 
-* lower the supply until VOUT has fallen 1 %
+* lower the supply until VOUT has fallen 1 %, with exactly 50 mA drawn at every step
+alter rload = 1e9
+alter vsweep dc = 1
 dc vsup 3.6 1.8 -0.005
 let drop = v(vout) - 0.99*$vreg
 meas dc vin_do when drop=0 fall=1
@@ -39,6 +45,7 @@ print dropout_mv
 * Ramp into the test condition in a transient rather than solve it, because a cold op
 * near dropout or with the amplifier at its rail does not converge at ss_cold.
 alter vsup dc = 3.6
+alter vsweep dc = 0
 alter rload = 1meg
 alter @isink[pwl] = [ 0 0 20u 50m ]
 alter @vsup[pwl] = [ 0 3.6 20u 3.6 120u 2.6 ]

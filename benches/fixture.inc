@@ -9,10 +9,11 @@ VSUP sup 0 {vdd}
 VAMM sup vin 0
 
 * reference and bias through their source impedance
+* The bias source hangs on VIN behind the ammeter, so its current counts as ground current.
 VREF0 vref0 0 0.6
 RREF vref0 vref 10k
-IBIAS sup ibias 1u
-RBIAS sup ibias 20meg
+IBIAS vin ibias 1u
+RBIAS vin ibias 20meg
 
 * range and trim pins through 1 kOhm, code 8
 VRANGE range0 0 {range*vdd}

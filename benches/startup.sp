@@ -28,10 +28,9 @@ let tedge = 5u
 let tend = 250u
 let vfinal_v = $vfinal
 
-* average the disabled state before the edge
+* average the disabled state before the edge; the supply current alone, as the load's share is leakage too
 let before = (time ge 3u)*(time le 4.9u)
-let ignd_off = 1e6*(i(vamm) - i(vload))
-let ioff_ua = mean(ignd_off*before)/mean(before)
+let ioff_ua = 1e6*mean(i(vamm)*before)/mean(before)
 let vout_off_v = mean(v(vout)*before)/mean(before)
 
 * measure the overshoot above the final output

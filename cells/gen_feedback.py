@@ -30,6 +30,8 @@ CFF_L = "18u"
 
 # Mux devices
 SWITCH = "w=1u l=0.45u"
+INPUT_P = "w=1u l=4u"
+INPUT_N = "w=0.5u l=4u"
 INVERTER_P = "w=1u l=0.45u"
 INVERTER_N = "w=0.5u l=0.45u"
 SELECTS = ["T0", "T1", "T2", "T3"]
@@ -134,13 +136,18 @@ def mux():
         "",
         ".subckt ldo_mux VIN GND VFB RANGE T3 T2 T1 T0 " + " ".join(tap_ports()),
         "",
-        "* select inverters",
-        "* The pins are static, so near-minimum HV devices do.",
+        "* select regeneration",
+        "* The first inverter switches near VIN/2, so a pin high from 0.7 x VIN and low to 0.3 x VIN",
+        "* reads right; its long devices limit the crowbar current between those levels. The next two",
+        "* give the switches full VIN swings. The pins are static, so near-minimum HV devices do.",
     ]
     for pin in selects:
-        complement = f"{pin.lower()}_n"
-        lines.append(f"XP_{pin} {complement} {pin} VIN VIN sg13_hv_pmos {INVERTER_P}")
-        lines.append(f"XN_{pin} {complement} {pin} GND GND sg13_hv_nmos {INVERTER_N}")
+        name = pin.lower()
+        stages = [(pin, f"{name}_i", INPUT_P, INPUT_N), (f"{name}_i", f"{name}_p", INVERTER_P, INVERTER_N),
+                  (f"{name}_p", f"{name}_n", INVERTER_P, INVERTER_N)]
+        for stage, (source, output, pmos, nmos) in enumerate(stages, start=1):
+            lines.append(f"XP{stage}_{pin} {output} {source} VIN VIN sg13_hv_pmos {pmos}")
+            lines.append(f"XN{stage}_{pin} {output} {source} GND GND sg13_hv_nmos {nmos}")
 
     for prefix in RANGES:
         lines += ["", f"* {prefix} tree"]
@@ -157,14 +164,14 @@ def mux():
             for index, output in enumerate(outputs):
                 low, high = inputs[2 * index], inputs[2 * index + 1]
                 lines.append(switch(low, output, f"{pin.lower()}_n", low))
-                lines.append(switch(high, output, pin, high))
+                lines.append(switch(high, output, f"{pin.lower()}_p", high))
             inputs = outputs
 
     lines += [
         "",
         "* range select",
         switch("a_tree", "VFB", "range_n", "a_tree"),
-        switch("b_tree", "VFB", "RANGE", "b_tree"),
+        switch("b_tree", "VFB", "range_p", "b_tree"),
         "",
         "* estimated wire load to the error amplifier",
         "CWIRE VFB GND 10f",

@@ -1,9 +1,15 @@
-* ldo_ea: error amplifier with bias and enable
-.subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF IADP
+* ldo_ea: error amplifier with bias, enable and compensation
+.subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF ENR ENB
 
-* enable inverter: drives only XMNOFF's gate, so near minimum; PMOS twice as wide for its lower mobility
-XMEP ENB EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
-XMEN ENB EN GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+* enable regeneration: the first inverter is ratioed for a pin high from 0.7 x VIN and low to
+* 0.3 x VIN (its switching point near VIN/2), long to limit its crowbar current between them;
+* the next two give full VIN swings to every switch
+XMEP1 ENB1 EN VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+XMEN1 ENB1 EN GND GND sg13_hv_nmos w=0.5u l=4u ng=1
+XMEP2 ENR ENB1 VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMEN2 ENR ENB1 GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMEP3 ENB ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMEN3 ENB ENR GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * reference branch, 1 uA from IBIAS
 * long devices for mirror accuracy over the 1 uA to 12 uA ratios
@@ -16,7 +22,7 @@ XMNOFF IBIAS ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 XMNB1 PBIAS IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
 XMPB0 PBIAS PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 * EN low: PBIAS to VIN, tail and IBUF off
-XMPOFF PBIAS EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMPOFF PBIAS ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * cascode bias: 1 uA into a long diode, one Vov above the cascodes' Vgs
 XMPB1 NCAS PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
@@ -34,29 +40,18 @@ XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
 XMN3 F1 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
 XMN4 F2 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
 
-* adaptive folding sinks: IADP grows with the load current, and the extra branch current
-* lowers the load's ro, so A0 falls and ea_out's pole rises with the crossover
-* 1 uA of IADP comes from PBIAS, so the gain is already cut at 1 to 5 mA while the slope
-* with load (and the load mirror's current, whose mismatch is a load-proportional offset)
-* stays small; 2/16 um keeps the sinks in strong inversion for the same reason
-XMPADP IADP PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-XMNA0 IADP IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
-XMN3A F1 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
-XMN4A F2 IADP GND GND sg13_hv_nmos w=2u l=16u ng=1
-
 * NMOS cascodes: wide and short so their source (the folding node) adds little capacitance
 * and its pole stays far above the crossover, with little Vgs headroom taken from the sinks
 XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
 XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 
-* PMOS load, simple mirror referenced to VIN
-* short L keeps ro low; with IADP, A0 runs from about 500 (0.1 mA) to 115 (50 mA)
-XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
-XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1
+* PMOS load, simple mirror referenced to VIN; 4u/2u for a DC gain near 5000 and a small offset
+XMPL1 XD XD VIN VIN sg13_hv_pmos w=4u l=2u ng=2
+XMPL2 OUT XD VIN VIN sg13_hv_pmos w=4u l=2u ng=2
 
 * EN low: ea_out to VIN so the follower is off; only leakage to overcome with the
 * amplifier's currents off, so near minimum to keep its drain capacitance off ea_out
-XMPOUT OUT EN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMPOUT OUT ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * Iq,base to the mirror stage, 1 uA
 XMPBUF IBUF PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1

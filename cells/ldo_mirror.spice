@@ -1,5 +1,5 @@
 * ldo_mirror: adaptive bias mirror stage
-.subckt ldo_mirror VIN GND SENSE IBUF GATE IADP
+.subckt ldo_mirror VIN GND SENSE IBUF GATE COMP
 
 * clamp bias, from the 1 uA of IBUF; L=2u as XMD1, XMD2 and XMB2 so their ratios hold
 XMB IBUF IBUF GND GND sg13_hv_nmos w=1u l=2u ng=1
@@ -15,11 +15,14 @@ XMD2 S2 IBUF GND GND sg13_hv_nmos w=70u l=2u ng=10
 * Iq,base copy, 2 uA: 2x XMB
 XMB2 PD IBUF GND GND sg13_hv_nmos w=2u l=2u ng=1
 
-* pull-up into GATE, 1.5x (Isense + 2 uA): XM4A + XM4B is 30u against XM3's 20u at the same L
+* pull-up into GATE, 1.5x (Isense + 2 uA): six 5 um fingers against XM3's four
 XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
-XM4A GATE PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
-XM4B GATE PD VIN VIN sg13_hv_pmos w=10u l=1u ng=2
+XM4 GATE PD VIN VIN sg13_hv_pmos w=30u l=1u ng=6
 
-* adaptive current to the error amplifier, 0.15x (Isense + 2 uA): 3u against XM3's 20u
-XM5 IADP PD VIN VIN sg13_hv_pmos w=3u l=1u ng=1
+* lag network on the amplifier output: XCC in series with XMRC, a PMOS at zero Vds whose gate
+* is PD, so its conductance follows the load (about 4 MOhm at 0.1 mA, 0.7 MOhm at 50 mA)
+* No DC current flows in it, so it adds no offset and no load-dependent current to ea_out.
+* 5 pF puts the zero below the light-load crossover; 1u/12u sets the heavy-load gain near 55
+XCC COMP NC cap_cmim w=58u l=58u
+XMRC NC PD VIN VIN sg13_hv_pmos w=1u l=12u ng=1
 .ends ldo_mirror
