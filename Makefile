@@ -1,16 +1,30 @@
 # Outpost-Rail build and checks
 
 CONFIG := signoff/outpost_rail.toml
-BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup
+BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup pin_levels shutdown
 SIM := build/signoff/outpost_rail.sim
 
-.PHONY: all netlists check-netlists test results signoff ci crossings clean
+.PHONY: all netlists layout layout-png check-netlists test results signoff ci crossings mismatch-corners clean
 
-all: netlists
+all: netlists layout
 
 # regenerate the divider and mux netlists
 netlists:
 	python3 cells/gen_feedback.py
+
+# draw ldo_core from the kit's PCells; the PNG beside the script is committed
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_core.py
+
+layout: build/gds/ldo_core.gds layout/ldo_core.png
+
+build/gds/ldo_core.gds: layout/ldo_core.py
+	$(KLAYOUT) -rd out=$@
+
+layout/ldo_core.png: layout/ldo_core.py
+	$(KLAYOUT) -rd out=build/gds/ldo_core.gds -rd png=$@
+
+layout-png:
+	$(KLAYOUT) -rd out=build/gds/ldo_core.gds -rd png=layout/ldo_core.png
 
 # fail when the committed netlists differ from their generator's output
 check-netlists: netlists
@@ -27,7 +41,8 @@ results:
 	done
 	@for bench in $(BENCHES); do cat $(SIM).$$bench/spec/table.md; echo; done
 
-signoff:
+signoff: build/gds/ldo_core.gds
+	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
 # block benches at the crossing corners, outside CI; results are recorded in doc/
@@ -40,9 +55,14 @@ crossings:
 	  done; \
 	done
 
-ci: check-netlists test
+# phase margin over the 12 mismatch samples at the two cold corners, outside CI; recorded in doc/
+mismatch-corners: build/gds/ldo_core.gds
+	signoff sim $(CONFIG) loop --corner ss_cold,ff_cold --samples 12 --out build/signoff/mismatch_corners
+
+ci: check-netlists test build/gds/ldo_core.gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
 clean:

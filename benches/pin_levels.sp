@@ -13,8 +13,9 @@ XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
 .control
 save v(nom) v(vout) v(sup) v(range0) i(vamm) i(vload)
 
-* drive every high at 0.7 x VIN and every low at 0.3 x VIN, code 8
+* drive every high at 0.7 x VIN and every low at 0.3 x VIN, code 8, after a run with the pins at the rails
 op
+set vrail = "$&v(vout)"
 let high = 0.7*v(sup)
 let low = 0.3*v(sup)
 let level = (v(range0) gt 0)*high + (v(range0) le 0)*low
@@ -30,8 +31,9 @@ alter vrange dc = $level
 op
 
 let pin_err_pct = 100*abs(v(vout)/v(nom) - 1)
+let pin_shift_pct = 100*abs(v(vout)/$vrail - 1)
 let ignd_pins_ua = 1e6*(i(vamm) - i(vload))
 echo "highs $high V, lows $low V, vout $&v(vout)"
-print pin_err_pct ignd_pins_ua
+print pin_err_pct pin_shift_pct ignd_pins_ua
 .endc
 .end

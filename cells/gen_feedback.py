@@ -30,8 +30,8 @@ CFF_L = "18u"
 
 # Mux devices
 SWITCH = "w=1u l=0.45u"
-INPUT_P = "w=1u l=4u"
-INPUT_N = "w=0.5u l=4u"
+INPUT_P = "w=1u l=20u"
+INPUT_N = "w=0.5u l=20u"
 INVERTER_P = "w=1u l=0.45u"
 INVERTER_N = "w=0.5u l=0.45u"
 SELECTS = ["T0", "T1", "T2", "T3"]
@@ -138,8 +138,9 @@ def mux():
         "",
         "* select regeneration",
         "* The first inverter switches near VIN/2, so a pin high from 0.7 x VIN and low to 0.3 x VIN",
-        "* reads right; its long devices limit the crowbar current between those levels. The next two",
-        "* give the switches full VIN swings. The pins are static, so near-minimum HV devices do.",
+        "* reads right; its 20 um long devices keep the crowbar current near 0.1 uA between those",
+        "* levels. The next two give the switches full VIN swings. The pins are static, so",
+        "* near-minimum HV devices do.",
     ]
     for pin in selects:
         name = pin.lower()

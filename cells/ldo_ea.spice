@@ -1,11 +1,11 @@
 * ldo_ea: error amplifier with bias, enable and compensation
 .subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF ENR ENB
 
-* enable regeneration: the first inverter is ratioed for a pin high from 0.7 x VIN and low to
-* 0.3 x VIN (its switching point near VIN/2), long to limit its crowbar current between them;
-* the next two give full VIN swings to every switch
-XMEP1 ENB1 EN VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-XMEN1 ENB1 EN GND GND sg13_hv_nmos w=0.5u l=4u ng=1
+* enable regeneration: the first inverter switches near VIN/2, so a pin high from 0.7 x VIN and
+* low to 0.3 x VIN reads right; 20 um long to keep its crowbar current near 0.1 uA between them
+* The next two give every switch full VIN swings.
+XMEP1 ENB1 EN VIN VIN sg13_hv_pmos w=1u l=20u ng=1
+XMEN1 ENB1 EN GND GND sg13_hv_nmos w=0.5u l=20u ng=1
 XMEP2 ENR ENB1 VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN2 ENR ENB1 GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMEP3 ENB ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
@@ -36,18 +36,20 @@ XMPT TAIL PBIAS VIN VIN sg13_hv_pmos w=12u l=4u ng=6
 XMP1 F1 INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
 XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
 
-* folding sinks, 8 uA each (6 uA pair current plus 2 uA cascode branch)
-XMN3 F1 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
-XMN4 F2 IBIAS GND GND sg13_hv_nmos w=16u l=4u ng=4
+* folding sinks, 10 uA each (6 uA pair current plus 4 uA cascode branch)
+XMN3 F1 IBIAS GND GND sg13_hv_nmos w=20u l=4u ng=5
+XMN4 F2 IBIAS GND GND sg13_hv_nmos w=20u l=4u ng=5
 
 * NMOS cascodes: wide and short so their source (the folding node) adds little capacitance
 * and its pole stays far above the crossover, with little Vgs headroom taken from the sinks
 XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
 XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 
-* PMOS load, simple mirror referenced to VIN; 4u/2u for a DC gain near 5000 and a small offset
-XMPL1 XD XD VIN VIN sg13_hv_pmos w=4u l=2u ng=2
-XMPL2 OUT XD VIN VIN sg13_hv_pmos w=4u l=2u ng=2
+* PMOS load, simple mirror referenced to VIN
+* Short, and at 4 uA, so that its ro holds the DC gain near 340: the loop then keeps its margin
+* while the lag network's PMOS is cut off after a large swing of ea_out.
+XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
+XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
 
 * EN low: ea_out to VIN so the follower is off; only leakage to overcome with the
 * amplifier's currents off, so near minimum to keep its drain capacitance off ea_out

@@ -1,5 +1,5 @@
 * ldo_mirror: adaptive bias mirror stage
-.subckt ldo_mirror VIN GND SENSE IBUF GATE COMP
+.subckt ldo_mirror VIN GND SENSE IBUF GATE COMP ENR
 
 * clamp bias, from the 1 uA of IBUF; L=2u as XMD1, XMD2 and XMB2 so their ratios hold
 XMB IBUF IBUF GND GND sg13_hv_nmos w=1u l=2u ng=1
@@ -25,4 +25,8 @@ XM4 GATE PD VIN VIN sg13_hv_pmos w=30u l=1u ng=6
 * 5 pF puts the zero below the light-load crossover; 1u/12u sets the heavy-load gain near 55
 XCC COMP NC cap_cmim w=58u l=58u
 XMRC NC PD VIN VIN sg13_hv_pmos w=1u l=12u ng=1
+
+* EN low: NC to VIN, so that XCC's charge does not forward-bias XMRC's drain when ea_out
+* is pulled to VIN
+XMNCOFF NC ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 .ends ldo_mirror

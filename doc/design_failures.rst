@@ -162,3 +162,91 @@ trim bench at ss_cold and one at tt (`signoff sim ... trim`, schematic) no
 point needed the temperature sweep, against 1 to 7 a sample at ss_cold
 before, and every sample's error moved by less than 0.002 %, inside the
 solver's tolerance.
+
+Phase margin of 23 to 81 deg over mismatch with the adaptive amplifier gain
+-----------------------------------------------------------------------------
+
+Cause: the first circuit lowered the amplifier's gain with the load by sinking
+IADP = 0.15 x (Isense + 2 uA) + 1 uA from both folding nodes. Mismatch of the
+2/0.5 um load mirror and the 2/16 um adaptive sinks left a share of IADP at
+ea_out, a current that grows with the load. GATE, the sense device, IADP and
+ea_out then formed an inner loop whose sign each die draws, and whose gain does
+not fall with the output capacitor. Over 12 samples at tt (ESR 10 mOhm, 1.2 V
+range, 5 mA) the margin ran from 23.4 to 80.8 deg. The adaptive sinks were also
+in triode at 50 mA (Vds 0.31 V), so they copied IADP at a ratio of 0.51 to 0.96
+over the corners.
+
+Fix: the amplifier carries no load current at all, and its mid-band gain is
+set by a lag network on ea_out instead (a series capacitor and resistor to
+VIN, which carries no DC current and so adds no offset). Four attempts were
+run on the schematic with the loop bench (ESR 10 mOhm unless named):
+
+1. A fixed rppd resistor of 1.2 MOhm with 15 pF: 48.3 deg at ss_cold and
+   50.0 deg at ff_cold, 50 mA, 1.2 V range. The resistor's own capacitance
+   (about 220 fF, half of it at the amplifier end) cost 18 deg against an
+   ideal resistor of the same value (68 deg at ff_cold). Not kept.
+2. The same resistor in rhigh (406 um instead of 2300 um): 63 deg at ff_cold,
+   50 mA, but 32.6 deg at ff_hot, 0.1 mA, 1.8 V range, because rhigh's corner
+   and temperature spread (about -42 % to +44 %) moves the lag zero above the
+   light-load crossover. Not kept.
+3. A PMOS at zero Vds (XMRC, 1u/12u) in place of the resistor, its gate on the
+   mirror stage's diode node PD, with 5 pF: its resistance follows the load
+   (5.0 MOhm at 0.1 mA to 0.70 MOhm at 50 mA, tt), and the amplifier's DC gain
+   was about 5000. The loop bench gave 65.8 deg or more at four corners and
+   65.5 to 86.3 deg over the 12 samples at tt. The design review then showed
+   that XMRC is a current source of only Isense/240 once a large swing of
+   ea_out moves its drain more than a few thermal voltages from VIN (fault D1
+   in doc/design_review.rst). Forcing that state in the loop bench (NC held
+   0.3 V below VIN through a 1 MH choke) gave 16 deg at 0.1 mA, 8 deg at 1 mA
+   and 25 deg at 5 mA, tt, and a transient release from 50 mA to 0.1 mA left
+   NC 0.59 V below VIN 275 us later. Not kept.
+4. As 3, with the amplifier's DC gain held near 340 by a short load mirror
+   (2u/0.45u) at 4 uA: the gain then stays bounded whatever state XMRC is in.
+   Normal state: 80.0 deg or more at every corner, load, ESR and range
+   (`signoff sim signoff/outpost_rail.toml loop --schematic`, 100 runs);
+   12 samples at tt, 1, 5 and 20 mA, both ranges: 81.3 to 90.4 deg. With NC
+   held 0.5 V below VIN: 78 deg or more at tt and ff_cold. Kept.
+
+The price is load regulation: the output error at code 8 is 0.54 % at tt,
+50 mA (0.03 % with the gain of 5000), which the trim at 5 mA centres. The
+ground current at 0.1 mA rose from 32.8 to 37.3 uA at tt (the sinks carry
+10 uA instead of 8 uA).
+
+Static pins read wrong below VIN
+--------------------------------
+
+Cause: EN drove the PMOS off-switches and the mux's inverters took RANGE and
+T3..T0 as they came, so a high at 0.7 x VIN left PMOS switches half on. With
+EN, RANGE and T3 at 0.7 x VIN, VIN 3.6 V and 50 mA, VOUT was 0 V at ss_cold, tt
+and ff_hot.
+
+Fix: every pin passes three inverters on VIN. The first switches near VIN/2,
+and its 20 um long devices hold the crowbar current near 0.1 uA a pin at tt
+with the pin at 0.7 or 0.3 x VIN; the other two give full swings. The row
+pin_levels judges the output with every pin at those levels (0.65 % worst,
+schematic, every corner), and pin_shift the change from rail levels
+(0.0004 % worst).
+
+Disabled output floated at 0.44 V
+---------------------------------
+
+Cause: with EN low the pass device leaks about 0.55 uA at ff_hot, and nothing
+but the divider held VOUT, so it rested at 0.44 V with no load. The start-up
+bench printed the disabled current as VIN current less load current, which
+hid the leakage.
+
+Fix: XMDIS (1u/2u NMOS in ldo_pass) pulls VOUT to GND while EN is low. The row
+shutdown reads VOUT with EN at 0 V and at 0.3 x VIN and no load: 5.2 mV at
+ff_hot, schematic. The supply current with EN low is read from VIN alone.
+
+The 50 mA sink of the dropout sweep broke its operating point
+--------------------------------------------------------------
+
+Cause: the dropout sweep had used a resistor, which draws 49.5 mA at the 1 %
+point and read the dropout about 7 mV low. A plain 50 mA current sink made
+the first operating point fail at tt and ss_cold, because source stepping
+scales the supply but not the sink.
+
+Fix: the sweep's sink is 50 mA x tanh(VOUT/50 mV), which draws 50 mA to within
+1e-12 at any regulated output and eases off near 0 V, so the solver can no
+longer drive VOUT negative on its way.

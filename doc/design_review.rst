@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before the first circuit, by hand calculation, and a
-second set of cases was read from the plan and the specification later. The
-table keeps each finding that held, what was done about it, and the test or
-run that covers it now. Severity is the review's. Measured figures are from
-the schematic, in the CI run of commit d506abc, unless a row names another
-run.
+second set of cases was read from the plan and the specification later (R and
+C rows). The first circuit was then reviewed on its runs (L rows), and the
+compensation scheme that replaced its adaptive amplifier gain was reviewed by
+hand from the specification, its plan and the README before it was kept
+(D rows). The table keeps each finding that held, what was done about it, and
+the test or run that covers it now. Severity is the review's. R and C figures
+are from the schematic in the CI run of commit d506abc; L and D figures name
+their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +90,69 @@ run.
      - major
      - Every code in both ranges is checked against its programmed step on the transistors. The model's sweep and EN low come with the model.
      - codes bench, row trim_codes at tt; model part in signoff/pending (model_codes)
+   * - L1
+     - Phase margin over mismatch: 23.4 to 80.8 deg over 12 samples at tt, 5 mA, 1.2 V range, 10 mOhm, because mismatch leaves a share of the load-proportional IADP at ea_out.
+     - serious
+     - IADP is removed. A lag network (5 pF cap_cmim in series with XMRC, a PMOS at zero Vds whose gate is the mirror stage's PD node) sets the mid-band gain, and the DC gain is about 340. Attempts and figures in doc/design_failures.rst.
+     - project row phase_margin_mismatch (12 samples, tt, 1, 5 and 20 mA, both ranges); `make mismatch-corners` at ss_cold and ff_cold, recorded in doc/crossings.rst
+   * - L2
+     - Static pins at 0.7 x VIN: VOUT 0 V at ss_cold, tt and ff_hot (3.6 V, 50 mA, 1.8 V range).
+     - serious
+     - EN, RANGE and T3..T0 pass three inverters on VIN before any switch.
+     - project rows pin_levels (at most 3 %) and pin_shift (at most 0.05 %), every corner
+   * - L3
+     - CI took 56 min, 3354 s of it in the trim bench.
+     - major
+     - The trim bench carries its solution from point to point.
+     - measured wall time of .ci/run in README.md
+   * - L4
+     - No current limit or soft start: 0.89 A into a short at ff_cold, 3.6 V; 0.27 to 0.86 A inrush.
+     - major
+     - None in this release; the datasheet states both.
+     - datasheet (signoff/pending, datasheet)
+   * - L5
+     - Output noise 92 uVrms from 10 Hz to 100 kHz at tt, 1 mA.
+     - minor
+     - The datasheet gives the spectrum.
+     - datasheet (signoff/pending, datasheet)
+   * - L6
+     - EN low, no load, ff_hot: VOUT rests at 0.44 V on the pass device's leakage.
+     - major
+     - Discharge NMOS XMDIS on VOUT, driven by the regenerated enable; shutdown current read from VIN alone.
+     - project row shutdown (at most 50 mV, every corner)
+   * - L7
+     - The adaptive sinks sat in triode at 50 mA and copied IADP at 0.51 to 0.96.
+     - minor
+     - The adaptive sinks are removed with L1.
+     - phase_margin_mismatch, trim rows
+   * - L8
+     - The ground current left out IBIAS's 1 uA and its 20 MOhm.
+     - minor
+     - The bench's bias source hangs on VIN behind the ammeter.
+     - ground_current
+   * - L9
+     - The dropout sweep's resistive load read about 7 mV low.
+     - minor
+     - The sweep draws exactly 50 mA from a sink that eases off near 0 V.
+     - dropout
+   * - D1
+     - XMRC is a current source of Isense/240 (5 to 217 nA) once NC moves more than a few thermal voltages below VIN. After a load release, a RANGE change or an enable, ea_out falls 1 to 1.3 V within microseconds, NC is left that far below VIN for up to a millisecond at light load, and the lag branch is open. With the DC gain of 5000 the margin in that state was 16 deg at 0.1 mA and 8 deg at 1 mA (loop bench with NC held 0.3 V low, tt, schematic).
+     - serious
+     - The amplifier's DC gain is held near 340 by its load mirror's output resistance, so the loop is stable whatever state XMRC is in: 78 deg or more with NC held 0.5 V low at tt and ff_cold.
+     - loop bench with NC forced low (a scratch deck, recorded in doc/design_failures.rst); phase_margin at every corner
+   * - D2
+     - On disable, ea_out is pulled to VIN and XCC lifts NC 1.2 to 2.1 V above VIN, which forward-biases XMRC's drain and injects 2.5 to 7 pC into the substrate.
+     - minor
+     - XMNCOFF ties NC to VIN while EN is low.
+     - startup and shutdown benches (the disabled state); not measured on NC itself
+   * - D3
+     - The first pin inverters' crowbar current at 0.7 or 0.3 x VIN (4 um long) would add about 5 uA a pin to the ground current.
+     - minor
+     - 20 um long first stages: 0.8 uA for all six pins at tt.
+     - pin_levels bench prints ignd_pins_ua; shutdown prints ioff_low_pin_ua
+   * - D4
+     - A pin_levels limit of 3 % cannot see a tree switch left half on.
+     - minor
+     - Row pin_shift holds the change from rail levels to 0.05 %. A bypassed regeneration of T0 in both trees moved the output by only 0.0047 % at ff_hot (schematic, scratch run), so no planted fault relies on it.
+     - project row pin_shift
+

@@ -1,86 +1,64 @@
-Phase margin at the sizing case by hand
-=======================================
+Loop compensation by hand
+=========================
 
-The sizing case is 50 mA, ESR 10 mOhm, 1.2 V range, ff_cold. There the pass
-device has its highest gm, so the crossover is highest and the poles of
-ea_out and GATE come closest to it. Note that this page was written after the
-first loop runs, not before sizing; the first section redoes the budget's
-numbers, the second uses the sized circuit.
+The output capacitor (1 uF with 10 to 300 mOhm) sets the dominant pole at
+every load. The crossover of such a loop grows with the pass device's gm,
+which runs from 2.5 mS at 0.1 mA to 0.19 S at 50 mA (tt, operating point), so
+a fixed amplifier gain that is high enough for accuracy puts the heavy-load
+crossover above the pole of ea_out. The amplifier's mid-band gain therefore
+falls with the load, while its DC gain does not.
 
-Fixed-gain amplifier
---------------------
+The lag network
+---------------
 
-With the budget's fixed amplifier gain (A0 = 150, gm_ea = 150 uS,
-C_ea = 80 fF), A_f = 0.6, beta = 0.5 and gm_p = 0.35 S:
+A 5 pF cap_cmim (XCC) and a PMOS at zero Vds (XMRC, 1u/12u) in series hang
+from ea_out to VIN. XMRC's gate is PD, the diode node of the mirror stage that
+carries Isense + 2 uA, so its channel conductance follows the load. No DC
+current can flow through XCC, so NC rests at VIN and the network adds no
+offset. Above the network's zero, 1/(2 pi R_XMRC C_CC), the amplifier sees
+R_XMRC in parallel with its own output resistance, and its gain is
+gm x (R_XMRC || R_out).
 
-- crossover f_c = A0 A_f beta gm_p / (2 pi C_L) = 150 x 0.6 x 0.5 x 0.35 / (2 pi x 1 uF) = 2.5 MHz
-- amplifier pole p_ea = gm_ea / (2 pi A0 C_ea) = 2.0 MHz, so it costs atan(2.5/2.0) = 51 deg
-- gate pole p_g = (gm_f + K_I gm_p) / (2 pi C_gate), about 10 MHz with C_gate = 12 pF, so 14 deg
-- Cff lead at 2.5 MHz, at most 19 deg at beta = 1/2, about 10 deg with Cff = 0.2 pF
+The amplifier's own DC gain is held near 340 by the short load mirror
+(2u/0.45u at 4 uA). This bounds the gain whatever state XMRC is in: after a
+large swing of ea_out, NC can sit tens of thermal voltages away from VIN, and
+XMRC is then a current source of only Isense/240 until it recovers (review
+finding D1).
 
-PM = 90 - 51 - 14 + 10 = 35 deg, short of 45. The margin depends on the
-square of A0 (f_c rises and p_ea falls with it), so a fixed gain low enough
-for 45 deg at 50 mA leaves the accuracy budget with too little loop gain.
+The values below come from a scratch operating-point and AC deck run with
+`signoff sim` on the schematic at tt, 1.2 V range, 10 mOhm.
 
-The first transistor cut confirmed it. Its amplifier had a simple PMOS mirror
-load, A0 of about 500 at every load, and the loop bench gave 13 deg at 50 mA
-and 15 deg at 5 mA at tt (stand-in divider, first loop runs). A fixed-gain
-amplifier was therefore not pursued.
+=========  ===========  ==========  =========  ===============  ===============
+load       gm_p         R_XMRC      DC gain    gain at 100 kHz  lag zero
+=========  ===========  ==========  =========  ===============  ===============
+0.1 mA     2.5 mS       5.0 MOhm    340        180              6.4 kHz
+1 mA       17 mS        3.7 MOhm    353        158              8.6 kHz
+5 mA       51 mS        2.1 MOhm    366        114              15 kHz
+20 mA      0.12 S       1.1 MOhm    379        72               29 kHz
+50 mA      0.19 S       0.70 MOhm   387        52               45 kHz
+=========  ===========  ==========  =========  ===============  ===============
 
-Adaptive amplifier gain
------------------------
+The pair's gm is 77 uS and ea_out carries about 60 fF before layout.
 
-The mirror stage sends 0.15 x (Isense + 2 uA) to the amplifier as IADP, and a
-PMOS from PBIAS adds 1 uA. Equal copies of IADP sink from both folding nodes,
-so the amplifier's load mirror carries more current as the load grows, its
-output resistance falls, and A0 falls from about 500 at 0.1 mA to about 115 at
-50 mA while the pole of ea_out rises. The small-signal values below are the
-schematic's operating point at the sizing case (a scratch operating-point deck
-run with signoff sim at ff_cold) and the loop bench's ea_gain_db,
-buffer_gain_db and ea_pole_hz at the same condition.
+The heavy-load case by hand
+---------------------------
 
-============================  ==================  ===========================
-quantity                      value               source
-============================  ==================  ===========================
-gm_p                          0.215 S             pass device, operating point
-R_out                         23.3 Ohm            24 Ohm load, 1/gds_p, divider
-C_gate                        7.4 pF              cgg 7.1 pF plus 0.3 pF wire estimate
-gm_f                          638 uS              follower at 82 uA
-K gm_p / N                    323 uS              1.5 x 0.215 S / 1000
-A_f                           0.67 (-3.5 dB)      loop bench, buffer_gain_db
-A0                            115 (41.2 dB)       loop bench, ea_gain_db
-p_ea                          4.1 MHz             loop bench, ea_pole_hz
-beta0                         0.5
-Cff                           about 0.45 pF       18 x 18 um cap_cmim at bcs
-R_up, R_dn                    402 kOhm each       600 units of 670 Ohm at bcs
-============================  ==================  ===========================
+At 50 mA with A_f = 0.67 (loop bench, buffer gain) and beta = 0.5:
 
-By hand:
+- f_c = 52 x 0.67 x 0.5 x 0.19 S / (2 pi x 1 uF) = 0.53 MHz
+- the pole of ea_out, 1/(2 pi x 0.60 MOhm x 60 fF) = 4.4 MHz, costs 7 deg
+- the lag network's pole and zero, both below 45 kHz, cost under 5 deg
+- the gate pole (above 20 MHz) and the VFB node (about 8 MHz) cost about 8 deg
+- Cff (0.5 pF, zero near 0.8 MHz) gives back about 15 deg
 
-- DC loop gain A0 A_f beta0 gm_p R_out = 115 x 0.67 x 0.5 x 0.215 x 23.3 = 193 (45.7 dB)
-- f_c = A0 A_f beta0 gm_p / (2 pi C_L) = 1.32 MHz
-- p_ea at 4.1 MHz costs atan(1.32/4.1) = 18 deg
-- p_g = (638 + 323) uS / (2 pi x 7.4 pF) = 20.7 MHz costs 3.7 deg
-- Cff zero at 1/(2 pi R_up Cff) = 0.88 MHz and pole at 1.76 MHz give
-  atan(1.32/0.88) - atan(1.32/1.76) = 19 deg of lead
-- ESR zero at 16 MHz gives 4.7 deg
-- the VFB node (201 kOhm of tap resistance against the input pair's gate and
-  the mux wiring, about 100 fF) has a pole near 8 MHz, which costs 9 deg
+PM = 90 - 7 - 5 - 8 + 15 = 85 deg. The loop bench gives 0.49 MHz and 84 deg
+at tt, 50 mA, 1.2 V range, 10 mOhm (`signoff sim ... loop --schematic`). The
+lowest margin of the schematic over every corner, load, ESR and range is
+80.0 deg (ff_cold, 5 mA, 1.2 V range, 10 mOhm).
 
-PM = 90 - 18 - 3.7 + 19 + 4.7 - 9 = 83 deg.
+Light load
+----------
 
-Against the loop bench
-----------------------
-
-The loop bench at ff_cold, 50 mA, 10 mOhm, 1.2 V range (schematic, the CI
-run of commit d506abc) gives a DC loop gain of 45.7 dB, f_c = 1.32 MHz and a
-phase margin of 71 deg. The gain and the crossover agree with the hand
-figures. The hand estimate of the margin is 12 deg high; the poles it leaves
-out (the folding nodes of the amplifier, the mirror stage's PD node in the
-sense path) are the likely cause; they were not measured one by one, and none
-of them was sized from the estimate.
-
-The tightest loads are no longer at 50 mA but at 1 to 5 mA in the 1.2 V
-range, where A0 is still about 250 to 400 and p_ea is near 1 to 2 MHz. The
-lowest margin of each corner falls there, 55 to 61 deg, always with 10 mOhm
-of ESR in the 1.2 V range (same CI run).
+At 0.1 mA the crossover is A_m A_f beta gm_p / (2 pi C_L) = 180 x 0.93 x 0.5 x
+2.5 mS / (2 pi x 1 uF) = 33 kHz, five times the lag zero, so the network costs
+about 11 deg there. The loop bench gives 33 kHz and 84 deg at tt.
