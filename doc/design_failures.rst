@@ -137,31 +137,28 @@ phase margin 55 deg or more. A 1 um long load mirror gave sigma 0.22 % but
 negative phase margin, and a slope of 0.10 gave 45 deg at 5 mA; neither was
 kept.
 
-Trim operating points at -40 C did not converge
------------------------------------------------
+Trim samples took up to 636 s
+-----------------------------
 
-Cause: in the first whole CI run, 16 of the 60 trim samples stopped on an
-operating point that neither gmin nor source stepping solved, mostly at light
-load and -40 C (ss_cold, ff_cold) and once at 27 C. With the transient
-fallback off, each such point is an error, so trim_error had no value there.
+Cause: the first trim bench solved each of its 80 to 100 operating points
+from scratch after a reset, by gmin stepping in about 1400 Newton iterations,
+with retries, ngspice restarts and, where no stepping converged (light load at
+-40 C), a DC sweep of temperature from 27 C. In the CI run of d506abc a sample
+took 118 to 636 s and the trim bench 3354 s of the 56 minute run. An op
+repeated in ngspice 45 with nothing changed still starts from scratch.
 
-Fix: the trim bench reaches such a point by a DC sweep of temperature in five
-steps from 27 C (from 40 C for a point at 27 C), which carries each solution
-to the next, and takes VOUT from the last step. In the next CI run every
-sample finished and the worst trimmed error was 1.16 % (ss_hot).
-
-The first form of this fallback read only VIN and VOUT from the sweep's last
-step, so a sweep that ended on a wrong internal state could pass unseen. It
-now writes the sweep as an ASCII raw file, removed before each sweep, and
-checks every node of the last step as it does for an operating point.
-
-The trim deck first typed its own copy of the benches' fixture and set its
-own shunt of 100 TOhm over the 10 TOhm of the [spice] options. It now
-includes benches/fixture.inc and keeps the shared shunt. In one run of the
-trim bench at ss_cold and one at tt (`signoff sim ... trim`, schematic) no
-point needed the temperature sweep, against 1 to 7 a sample at ss_cold
-before, and every sample's error moved by less than 0.002 %, inside the
-solver's tolerance.
+Fix: each sample is one ngspice process that sweeps a resistor connected to
+nothing, stops after every point and alters the supply, pins and load to the
+next, so every point starts from the last solution and needs 2 to 20
+iterations. A step on which a range or trim pin falls does not converge from
+the point before (the pin's first inverter switches steeply), and ngspice then
+solves it afresh, so the 32 trim-condition points follow the chains of codes
+on which pins only rise, and the grid changes code and range only at 3.3 V and
+5 mA. A sample took 49 to 82 s at the five corners, two at a time on a loaded
+machine (`signoff sim ... trim`, schematic), against 264 to 299 s for the old
+bench on the same netlist, with the same errors to 1e-5 %. The retries,
+restarts and the temperature sweep are gone; every node of every point is
+still read and checked against the supply.
 
 Phase margin of 23 to 81 deg over mismatch with the adaptive amplifier gain
 -----------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 """Production trim tests."""
 
-import io
+import os
 import subprocess
 import sys
+from array import array
 from pathlib import Path
 
 import pytest
@@ -153,262 +154,315 @@ def test_incomplete_table_in_memory_is_rejected():
         select_code.select(table)
 
 
-# Bench log checks
+# Bench: order of the points
 
-POINT = trim_bench.Point(output_range=1, code=5, vin=2.7, iload=0.05, temp=125.0)
+def test_snake_changes_one_axis_at_each_step():
+    assert trim_bench.snake((0, 1), "ab") == [(0, "a"), (0, "b"), (1, "b"), (1, "a")]
+    rows = trim_bench.snake((1, 2, 3), (4, 5), (6, 7))
+    assert sorted(rows) == sorted((a, b, c) for a in (1, 2, 3) for b in (4, 5) for c in (6, 7))
+    assert all(sum(x != y for x, y in zip(row, after)) == 1 for row, after in zip(rows, rows[1:]))
 
-GOOD_LOG = """\
-ngspice 40 -> op
-Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
 
-Using SPARSE 1.3 as Direct Linear Solver
-{middle}
-No. of Data Rows : 1
-ngspice 41 -> print all
-en = 2.6999999998e+00
-vin = 2.7000000000e+00
-vin#branch = -5.1000000000e-02
-vout = {vout}
-xdut.xreg.gate = {gate}
+def test_chains_cover_every_set_once_and_only_add_bits():
+    found = trim_bench.chains(5)
+    assert len(found) == 10
+    assert sorted(value for chain in found for value in chain) == list(range(32))
+    for chain in found:
+        assert all(after & ~before in (1, 2, 4, 8, 16) and before & ~after == 0
+                   for before, after in zip(chain, chain[1:]))
+    assert trim_bench.chains(2) == [[0, 1, 3], [2]]
+
+
+def test_trim_points_are_every_range_and_code_at_the_trim_condition():
+    points = trim_bench.trim_points()
+    assert sorted((point.output_range, point.code) for point in points) == [
+        (output_range, code) for output_range in (0, 1) for code in range(16)]
+    assert {(point.vin, point.iload, point.temp) for point in points} == {(3.3, 5e-3, 27.0)}
+    assert points[0] == trim_bench.Point(0, 0, 3.3, 5e-3, 27.0)
+    pins = [point.output_range << 4 | point.code for point in points]
+    assert sum(before & ~after != 0 for before, after in zip(pins, pins[1:])) == 9
+
+
+def test_grid_holds_every_point_and_avoids_the_hard_steps():
+    points = trim_bench.grid_points([5, 8], -40.0)
+    wanted = {trim_bench.Point(output_range, code, vin, iload, -40.0)
+              for code in (5, 8) for output_range in (0, 1) for vin in (2.7, 3.3, 3.6)
+              for iload in (1e-4, 1e-3, 1e-2, 5e-2)}
+    assert wanted <= set(points) and len(points) == len(wanted) + 8
+    assert set(points) - wanted == {trim_bench.Point(output_range, code, 3.3, 5e-3, -40.0)
+                                    for code in (5, 8) for output_range in (0, 1)}
+    for before, after in zip(points, points[1:]):
+        if (before.code, before.output_range) != (after.code, after.output_range):
+            assert (before.vin, before.iload, after.vin, after.iload) == (3.3, 5e-3, 3.3, 5e-3)
+        if (after.vin, after.iload) == (2.7, 5e-2):
+            assert (before.vin, before.iload) == (3.3, 5e-2)
+
+
+def test_point_sets_pins_and_load():
+    commands = trim_bench.Point(output_range=1, code=5, vin=2.7, iload=0.05, temp=125.0).commands()
+    assert commands[:3] == ["alter vsup dc=2.7", "alter ven dc=2.7", "alter vrange dc=2.7"]
+    assert commands[3:7] == ["alter vt3 dc=0", "alter vt2 dc=2.7", "alter vt1 dc=0", "alter vt0 dc=2.7"]
+    assert commands[7] == "alter rload resistance=36"
+    low = trim_bench.Point(output_range=0, code=8, vin=3.6, iload=1e-4, temp=27.0).commands()
+    assert low[2:] == ["alter vrange dc=0", "alter vt3 dc=3.6", "alter vt2 dc=0", "alter vt1 dc=0",
+                       "alter vt0 dc=0", "alter rload resistance=12000"]
+
+
+# Bench: reading a sweep
+
+POINTS = [trim_bench.Point(1, 5, 2.7, 0.05, 125.0), trim_bench.Point(1, 5, 2.7, 0.01, 125.0)]
+SWEEP_LOG = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nNote: Starting dynamic gmin stepping\n" * 2
+
+
+def raw_file(path, rows, points=None, flags="real", values_cut=0):
+    """A binary raw file as ngspice writes it, with the rows [(vin, vout, gate)] at steps 1, 2 and so on."""
+    names = [("res-sweep", "res-sweep"), ("v(vin)", "voltage"), ("v(vout)", "voltage"),
+             ("v(xdut.xreg.gate)", "voltage"), ("i(vsup)", "current")]
+    head = ["Title: * outpost-rail trim testbench", "Date: Fri Dec 25 08:24:45  2026",
+            "Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970", "Plotname: DC transfer characteristic",
+            f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+            "Variables:", *(f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(names)), "Binary:"]
+    values = array("d", [value for step, row in enumerate(rows, start=1) for value in (step, *row, -0.05)])
+    path.write_bytes(("\n".join(head) + "\n").encode() + values.tobytes()[:len(values) * 8 - values_cut])
+    return path
+
+
+def test_sweep_reads_vout_at_every_step(tmp_path):
+    raw = raw_file(tmp_path / "grid.raw", [(2.7, 1.7712, 1.9), (2.7, 1.7968, 1.2)])
+    assert trim_bench.read_sweep(SWEEP_LOG, raw, POINTS) == [1.7712, 1.7968]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(2.7, 1.7712, 1.9), (2.7, 1.7968, 3.3)], "xdut.xreg.gate at 3.3 V, beyond the supply"),
+    ([(2.7, 1.7712, -0.6), (2.7, 1.7968, 1.2)], "xdut.xreg.gate at -0.6 V, beyond the supply"),
+    ([(2.7, 1.7712, 1.9), (3.3, 1.7968, 1.2)], "VIN at 3.3 V"),
+    ([(2.7, 1.1e-7, 1.9), (2.7, 1.7968, 1.2)], "VOUT at 1.1e-07 V, outside 0.5 to 2.5 V"),
+    ([(2.7, 1.7712, 1.9), (2.7, 2.6, 1.2)], "VOUT at 2.6 V, outside"),
+    ([(2.7, 1.7712, 1.9)], "solved 1 of its 2 steps"),
+])
+def test_sweep_rejects_a_false_or_short_solution(tmp_path, rows, message):
+    raw = raw_file(tmp_path / "grid.raw", rows)
+    with pytest.raises(trim_bench.BenchError, match=message):
+        trim_bench.read_sweep(SWEEP_LOG, raw, POINTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SWEEP_LOG + "Error: The operating point could not be simulated successfully.\n", "could not be simulated"),
+    (SWEEP_LOG + "doAnalyses: iteration limit reached\ndc simulation(s) aborted\n", "iteration limit"),
+    (SWEEP_LOG + "Warning: No job (tran, ac, op etc.) defined:\nrun simulation not started\n", "simulation not"),
+    (SWEEP_LOG.replace("TEMP = 125.000000", "TEMP = 27.000000", 1), "ran at 27, 125 C"),
+    ("binary raw file written\n", "ran at no C"),
+])
+def test_sweep_rejects_a_failed_run(tmp_path, text, message):
+    raw = raw_file(tmp_path / "grid.raw", [(2.7, 1.7712, 1.9), (2.7, 1.7968, 1.2)])
+    with pytest.raises(trim_bench.BenchError, match=message):
+        trim_bench.read_sweep(text, raw, POINTS)
+
+
+def test_sweep_rejects_a_missing_or_garbled_raw_file(tmp_path):
+    rows = [(2.7, 1.7712, 1.9), (2.7, 1.7968, 1.2)]
+    cases = [
+        (tmp_path / "absent.raw", "cannot read"),
+        (raw_file(tmp_path / "cut.raw", rows, values_cut=8), "bytes of values, not 5 variables at 2 points"),
+        (raw_file(tmp_path / "complex.raw", rows, flags="complex"), "does not hold 5 real variables"),
+        (raw_file(tmp_path / "more.raw", rows, points=3), "not 5 variables at 3 points"),
+    ]
+    ascii_file = tmp_path / "ascii.raw"
+    ascii_file.write_text("Title: x\nNo. Variables: 5\nNo. Points: 2\nVariables:\nValues:\n")
+    cases.append((ascii_file, "not an ngspice binary raw file"))
+    count_file = tmp_path / "count.raw"
+    good = raw_file(tmp_path / "good.raw", rows).read_bytes()
+    count_file.write_bytes(good.replace(b"No. Points: 2", b"No. Points: two"))
+    cases.append((count_file, "no variable or point count"))
+    for path, message in cases:
+        with pytest.raises(trim_bench.BenchError, match=message):
+            trim_bench.read_sweep(SWEEP_LOG, path, POINTS)
+
+
+def test_sweep_rejects_steps_out_of_order(tmp_path):
+    raw = raw_file(tmp_path / "grid.raw", [(2.7, 1.7712, 1.9), (2.7, 1.7968, 1.2)])
+    swapped = raw.read_bytes()
+    at = swapped.index(b"Binary:\n") + 8
+    body = array("d", swapped[at:])
+    body[0], body[5] = body[5], body[0]
+    raw.write_bytes(swapped[:at] + body.tobytes())
+    with pytest.raises(trim_bench.BenchError, match="holds step 2 in place of step 1"):
+        trim_bench.read_sweep(SWEEP_LOG, raw, POINTS)
+
+
+# Bench: the session
+
+class ScriptedSession(trim_bench.Session):
+    """A session that answers every block with a log and writes the raw file that ngspice would."""
+
+    def __init__(self, folder, rows, log=SWEEP_LOG):
+        self.folder, self.rows, self.answer = folder, rows, log
+        self.sent, self.solutions, self.stepped = [], 0, 0
+
+    def run(self, commands, seconds):
+        self.sent.append(commands)
+        raw_file(self.folder / commands[-1].split()[-1], self.rows)
+        return self.answer
+
+
+def test_session_steps_through_the_points_in_one_sweep(tmp_path):
+    session = ScriptedSession(tmp_path, [(2.7, 1.7712, 1.9), (2.7, 1.7968, 1.2)])
+    assert session.sweep(POINTS, "trim_grid") == {POINTS[0]: 1.7712, POINTS[1]: 1.7968}
+    commands = session.sent[0]
+    assert commands[:2] == ["destroy all", "option temp=125"]
+    assert commands[2:11] == [*POINTS[0].commands(), "dc rstep 1 2 1"]
+    assert commands[11:20] == [*POINTS[1].commands(), "step"]
+    assert commands[20:] == ["resume", "set filetype=binary", "write trim_grid.raw"]
+    assert (session.solutions, session.stepped) == (2, 2)
+
+
+def test_session_fails_a_sweep_that_ngspice_abandoned(tmp_path):
+    session = ScriptedSession(tmp_path, [(2.7, 1.7712, 1.9)], SWEEP_LOG + "dc simulation(s) aborted\n")
+    with pytest.raises(trim_bench.BenchError, match="aborted"):
+        session.sweep(POINTS, "trim_grid")
+
+
+FAKE_NGSPICE = """\
+#!{python}
+import os, sys, time
+print("Circuit: * outpost-rail trim testbench", flush=True)
+for number, line in enumerate(sys.stdin, start=1):
+    command = line.strip()
+    if command == os.environ.get("FAKE_HANG"):
+        time.sleep(30)
+    if command == os.environ.get("FAKE_EXIT"):
+        sys.exit(3)
+    print(f"ngspice {{number}} -> {{command}}")
+    if command.startswith("echo "):
+        print(command[5:])
+    elif command == "step":
+        print("OSDI(debug) sg13_hv_pmos WARNING vmax\\n" * 3 + "simulation interrupted")
+    sys.stdout.flush()
 """
 
 
-def log(middle="", vout="1.8012345678e+00", temp="125.000000", gate="1.1000000000e+00"):
-    return GOOD_LOG.format(middle=middle, vout=vout, gate=gate).replace("TEMP = 125.000000", f"TEMP = {temp}")
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """A stand-in for ngspice that echoes what it is sent, on the PATH in place of the real one."""
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "trim.sp"
+    deck.write_text("* deck\n")
+    return deck
 
 
-def test_bench_reads_a_converged_point():
-    assert trim_bench.read_vout(log(), POINT) == pytest.approx(1.8012345678)
-    stepped = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
-    assert trim_bench.read_vout(log(stepped), POINT) == pytest.approx(1.8012345678)
+def test_session_reads_until_the_marker_and_keeps_model_notes_out_of_the_log(fake_ngspice):
+    session = trim_bench.Session(fake_ngspice, fake_ngspice.parent / "trim.log")
+    try:
+        session.load()
+        text = session.run(["alter vt0 dc=0", "step"] * 5000, 20)
+    finally:
+        session.close()
+    assert text.count("simulation interrupted") == 5000
+    assert "OSDI" not in text
+    assert text.splitlines()[-1] == "ngspice 10004 -> echo trim_block_2_done"
+    log = (fake_ngspice.parent / "trim.log").read_text()
+    assert "(15000 OSDI(debug) lines left out)" in log
+    assert "stop after 1" in log
 
 
-def test_bench_accepts_a_singular_first_step_that_gmin_stepping_resolves():
-    middle = ("Warning: singular matrix:  check nodes xdut.n590 and n.xdut.xr593.nr1#i2\n\n"
-              "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
-    assert trim_bench.read_vout(log(middle), POINT) == pytest.approx(1.8012345678)
+def test_session_fails_when_ngspice_hangs(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_HANG", "step")
+    session = trim_bench.Session(fake_ngspice, fake_ngspice.parent / "trim.log")
+    try:
+        with pytest.raises(trim_bench.BenchError, match="no answer in 1 s"):
+            session.run(["step"], 1)
+    finally:
+        session.close()
 
 
-@pytest.mark.parametrize("middle, vout, temp, message", [
-    ("Note: Transient op started\nNote: Transient op finished successfully\n", "1.8e+00", "125.000000",
-     "Transient op"),
-    ("Warning: singular matrix:  check node xdut.nfl\n", "1.8e+00", "125.000000", "singular matrix"),
-    ("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node xdut.nfl\n", "1.8e+00",
-     "125.000000", "singular matrix"),
-    ("doAnalyses: iteration limit reached\nop simulation(s) aborted\n", "1.8e+00", "125.000000", "iteration limit"),
-    ("Warning from checkvalid: vector vout is not available or has zero length.\n", "1.8e+00", "125.000000",
-     "not available"),
-    ("", "1.8e+00", "27.000000", "ran at 27 C"),
-    ("", "1.1e-07", "125.000000", "outside 0.5 to 2.5 V"),
-    ("", "3.3e+00", "125.000000", "outside 0.5 to 2.5 V"),
-])
-def test_bench_rejects_a_failed_point(middle, vout, temp, message):
-    with pytest.raises(trim_bench.BenchError, match=message):
-        trim_bench.read_vout(log(middle, vout, temp), POINT)
+def test_session_fails_when_ngspice_stops(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_EXIT", "step")
+    session = trim_bench.Session(fake_ngspice, fake_ngspice.parent / "trim.log")
+    try:
+        with pytest.raises(trim_bench.BenchError, match="exit code 3"):
+            session.run(["step"], 20)
+    finally:
+        session.close()
 
 
-def test_bench_rejects_a_missing_vout():
-    text = log().replace("vout = 1.8012345678e+00\n", "")
-    with pytest.raises(trim_bench.BenchError, match="no VOUT"):
-        trim_bench.read_vout(text, POINT)
+# Bench: the measurement
+
+def modelled_vout(point):
+    """A die 1.3 % high, with 0.2 %/mA (range 0) or 0.1 %/mA (range 1) of load regulation from 5 mA and 0.1 %/V of
+    line regulation from 3.3 V."""
+    slope = {0: 0.2, 1: 0.1}[point.output_range]
+    return (select_code.VNOM[point.output_range] * 1.013 * (1 + 0.005 * (point.code - 8))
+            * (1 - slope * (point.iload - 5e-3)) * (1 + 0.001 * (point.vin - 3.3)))
 
 
-@pytest.mark.parametrize("gate", ["3.3e+00", "-7.0e-01", "1.0e+08"])
-def test_bench_rejects_a_node_beyond_the_supply(gate):
-    with pytest.raises(trim_bench.BenchError, match="xdut.xreg.gate"):
-        trim_bench.read_vout(log(gate=gate), POINT)
+class ModelledSession:
+    """Answers every sweep from modelled_vout; the die check can be made to move."""
+
+    def __init__(self, moved=0.0):
+        self.moved, self.sweeps, self.solutions, self.stepped = moved, [], 0, 0
+
+    def sweep(self, points, name):
+        assert len({point.temp for point in points}) == 1
+        self.sweeps.append((name, points))
+        shift = self.moved if name == "trim_die" else 0.0
+        return {point: modelled_vout(point) + shift for point in points}
 
 
-def test_bench_sets_pins_and_load_from_the_point():
-    commands = POINT.commands()
-    assert "option temp=125" in commands
-    assert "alter vsup dc=2.7" in commands
-    assert "alter vrange dc=2.7" in commands
-    assert [line for line in commands if line.startswith("alter vt")] == [
-        "alter vt3 dc=0", "alter vt2 dc=2.7", "alter vt1 dc=0", "alter vt0 dc=2.7"]
-    assert "alter rload resistance=36" in commands
+def test_measure_selects_the_code_and_reports_the_worst_errors(tmp_path, capsys):
+    session = ModelledSession()
+    trim_bench.measure(session, tmp_path, -40.0)
+    out = capsys.readouterr().out
+    assert "trim_code = 5\n" in out
+    # code 5, range 0, 2.7 V, 50 mA: 1.013 x 0.985 x 0.991 x 0.9994 is -1.17685 %
+    assert "err_pct = 1.17685\n" in out
+    # code 8, range 0, 3.6 V, 0.1 mA: 1.013 x 1.00098 x 1.0003 is +1.42969 %
+    assert "untrimmed_err_pct = 1.42969\n" in out
+    assert "worst with code 5 is -1.177 % at range 0 code 5 2.7 V 50 mA -40 C" in out
+    assert [name for name, _ in session.sweeps] == ["trim_table", "trim_grid", "trim_die"]
+    assert session.sweeps[1][1] == trim_bench.grid_points([5, 8], -40.0)
+    assert session.sweeps[2][1] == [trim_bench.Point(0, 0, 3.3, 5e-3, 27.0)]
+
+    # Both files as select_code and a reader of the grid take them
+    assert select_code.select(select_code.read_table(tmp_path / "trim_table.csv")).code == 5
+    grid = (tmp_path / "trim_grid.csv").read_text().splitlines()
+    assert grid[0] == "range,code,vin_v,iload_a,temp_c,vout_v,err_pct"
+    assert len(grid) == 49
+    assert "0,5,2.7,0.05,-40.0,1.185877752,-1.17685" in grid
 
 
-def test_bench_reports_the_largest_error_magnitude():
+def test_measure_with_code_8_reports_one_code(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "modelled_vout", lambda point: select_code.VNOM[point.output_range]
+                        * (1 + 0.005 * (point.code - 8)) * (1 - 0.1 * point.iload))
+    session = ModelledSession()
+    trim_bench.measure(session, tmp_path, 125.0)
+    out = capsys.readouterr().out
+    assert "trim_code = 8\n" in out
+    assert "err_pct = 0.50000\n" in out and "untrimmed_err_pct = 0.50000\n" in out
+    assert len(session.sweeps[1][1]) == 28
+
+
+def test_measure_fails_when_the_die_moves(tmp_path):
+    with pytest.raises(trim_bench.BenchError, match="moved from 1.166976000 V to 1.166996000 V"):
+        trim_bench.measure(ModelledSession(moved=2e-5), tmp_path, 27.0)
+    trim_bench.measure(ModelledSession(moved=5e-6), tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_keeps_the_sign_of_the_largest_magnitude(order):
     low = trim_bench.Point(0, 8, 3.3, 1e-4, 27.0)
     high = trim_bench.Point(1, 8, 3.3, 1e-4, 27.0)
-    point, error = trim_bench.worst_error([(low, 1.206), (high, 1.782)])
-    assert point == high
-    assert error == pytest.approx(-1.0)
+    point, error = trim_bench.worst_error([(low, 1.206), (high, 1.782)][::order])
+    assert point == high and error == pytest.approx(-1.0)
+    point, error = trim_bench.worst_error([(low, 1.218), (high, 1.782)][::order])
+    assert point == low and error == pytest.approx(1.5)
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
     for name in trim_bench.ENVIRONMENT:
         monkeypatch.delenv(name, raising=False)
-    assert trim_bench.main([]) == 1
+    assert trim_bench.main() == 1
     assert "signoff runs this bench" in capsys.readouterr().err
-
-
-class ScriptedSession(trim_bench.Session):
-    """A session that answers each op from a list of logs instead of ngspice."""
-
-    def __init__(self, logs):
-        self.logs = list(logs)
-        self.sent = []
-        self.retries = 0
-        self.restarts = 0
-
-    def start(self):
-        self.sent.append("start")
-
-    def stop(self):
-        self.sent.append("stop")
-
-    def load(self):
-        self.sent.append("load")
-
-    def run(self, commands, seconds=trim_bench.LOAD_SECONDS):
-        self.sent.append(commands)
-        answer = self.logs.pop(0)
-        if isinstance(answer, Exception):
-            raise answer
-        return answer
-
-
-def test_bench_retries_a_point_that_did_not_converge():
-    failed = log("Note: Transient op started\nNote: Transient op finished successfully\n", "1.7e+00")
-    session = ScriptedSession([failed, log()])
-    assert session.operating_point(POINT) == pytest.approx(1.8012345678)
-    assert session.retries == 1
-    assert [commands[0] for commands in session.sent] == ["reset", "reset"]
-    assert "option noopiter" in session.sent[0]
-    assert "option noopiter" not in session.sent[1]
-
-
-def test_bench_fails_a_point_that_never_converges():
-    failed = log("Note: Transient op started\n", "1.7e+00")
-    with pytest.raises(trim_bench.NotConverged):
-        ScriptedSession([failed, failed]).operating_point(POINT)
-
-
-def test_bench_does_not_retry_a_dead_regulator():
-    session = ScriptedSession([log(vout="1.0e-07"), log()])
-    with pytest.raises(trim_bench.BenchError, match="did not start"):
-        session.operating_point(POINT)
-    assert len(session.sent) == 1
-
-
-def test_bench_restarts_ngspice_after_an_op_that_hangs():
-    session = ScriptedSession([trim_bench.TimedOut("no answer"), log()])
-    session.log = io.StringIO()
-    assert session.operating_point(POINT) == pytest.approx(1.8012345678)
-    assert session.sent[1:4] == ["stop", "start", "load"]
-    assert session.restarts == 1
-    assert "option noopiter" not in session.sent[4]
-
-
-def test_bench_fails_when_the_last_attempt_hangs():
-    session = ScriptedSession([log("Note: Transient op started\n", "1.7e+00"), trim_bench.TimedOut("no answer")])
-    with pytest.raises(trim_bench.TimedOut, match="range 1 code 5"):
-        session.operating_point(POINT)
-
-
-# Temperature sweep fallback: every node of the last step, from an ASCII raw file
-
-SWEEP_POINT = trim_bench.Point(output_range=0, code=9, vin=2.7, iload=1e-4, temp=-40.0)
-
-# ngspice writes a tab before each value, the step index before the first value of a step,
-# and an empty line between steps
-RAW_HEADER = """\
-Title: * outpost-rail trim testbench
-Date: Fri Dec 25 01:41:17  2026
-Command: ngspice-45
-Plotname: DC transfer characteristic
-Flags: real
-No. Variables: 5
-No. Points: {points}
-Variables:
-\t0\ttemp-sweep\ttemp-sweep
-\t1\tv(vin)\tvoltage
-\t2\tv(vout)\tvoltage
-\t3\tv(xdut.xreg.gate)\tvoltage
-\t4\ti(vin)\tcurrent
-Values:
-"""
-
-
-def raw(temps=(27.0, 13.6, 0.2, -13.2, -26.6, -40.0), vin=2.7, gate=1.9, end_temp=None):
-    """A sweep whose VOUT is 1.2100 V at its first step and 1.2000 V at its last, which is the one read."""
-    steps = []
-    for index, temp in enumerate(temps):
-        last = index == len(temps) - 1
-        temp = end_temp if last and end_temp is not None else temp
-        vout = 1.2 + 0.002 * (len(temps) - 1 - index)
-        steps.append(f" {index}\t{temp:.15e}\n\t{vin:.15e}\n\t{vout:.15e}\n\t{gate if last else 1.9:.15e}\n"
-                     f"\t-1.0e-04\n\n")
-    return RAW_HEADER.format(points=len(temps)) + "".join(steps)
-
-
-def test_sweep_reads_vout_at_the_last_step(tmp_path):
-    (tmp_path / "sweep.raw").write_text(raw())
-    assert trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT) == pytest.approx(1.2, abs=1e-12)
-
-
-@pytest.mark.parametrize("text, message", [
-    (raw(gate=3.3), "xdut.xreg.gate at 3.3 V, beyond the supply"),
-    (raw(gate=-0.7), "xdut.xreg.gate at -0.7 V, beyond the supply"),
-    (raw(end_temp=27.0), "ended at temp-sweep 27, not at -40 C"),
-    (raw(vin=3.3), "ran with VIN 3.3 V"),
-    (raw(temps=(27.0, 0.0, -40.0)), "gave 3 steps, not 6"),
-    (raw().replace("\t-1.0e-04\n\n", "\t-1.0e-04\n", 6)[:-40], "cut short"),
-    (raw().replace("\t2\tv(vout)\tvoltage", "\t2\tv(vdd)\tvoltage"), "printed no VOUT or VIN"),
-    (raw().replace("1.200000000000000e+00", "1.2x"), "not a number"),
-    (raw().replace("No. Points: 6", "No. Points: six"), "no variable or point count"),
-    ("Error: no such vector\n", "no variable list"),
-])
-def test_sweep_rejects_a_bad_or_false_end(tmp_path, text, message):
-    (tmp_path / "sweep.raw").write_text(text)
-    with pytest.raises(trim_bench.BenchError, match=message):
-        trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT)
-
-
-def test_sweep_fails_without_a_raw_file(tmp_path):
-    with pytest.raises(trim_bench.BenchError, match="cannot read"):
-        trim_bench.read_sweep_end(tmp_path / "sweep.raw", SWEEP_POINT)
-
-
-NOT_SIMULATED = log().replace("No. of Data Rows : 1\n", "Error: The operating point could not be simulated "
-                                                          "successfully.\n")
-
-
-class SweepingSession(ScriptedSession):
-    """A scripted session whose sweep answer writes the raw file, as ngspice's write command does."""
-
-    def __init__(self, logs, folder, sweep_file):
-        super().__init__(logs)
-        self.deck = folder / "trim.sp"
-        self.sweeps = 0
-        self.sweep_file = sweep_file
-
-    def run(self, commands, seconds=trim_bench.LOAD_SECONDS):
-        if any(command.startswith("dc temp") for command in commands) and self.sweep_file is not None:
-            (self.deck.parent / trim_bench.SWEEP_RAW).write_text(self.sweep_file)
-        return super().run(commands, seconds)
-
-
-def test_bench_sweeps_to_a_point_that_no_op_solves(tmp_path, capsys):
-    session = SweepingSession([NOT_SIMULATED, "Reference value :  2.70000e+01\nNo. of Data Rows : 6\n"], tmp_path,
-                              raw())
-    assert session.operating_point(SWEEP_POINT) == pytest.approx(1.2, abs=1e-12)
-    assert session.sweeps == 1
-    sweep = session.sent[-1]
-    assert "dc temp 27 -40 -13.4" in sweep
-    assert sweep[-2:] == ["set filetype=ascii", f"write {trim_bench.SWEEP_RAW}"]
-
-
-def test_bench_does_not_read_an_earlier_sweep_file(tmp_path):
-    (tmp_path / trim_bench.SWEEP_RAW).write_text(raw())
-    session = SweepingSession([NOT_SIMULATED, "No. of Data Rows : 6\n"], tmp_path, None)
-    with pytest.raises(trim_bench.BenchError, match="cannot read"):
-        session.operating_point(SWEEP_POINT)
-
-
-def test_bench_fails_a_sweep_that_ends_on_a_false_solution(tmp_path):
-    session = SweepingSession([NOT_SIMULATED, "No. of Data Rows : 6\n"], tmp_path, raw(gate=3.4))
-    with pytest.raises(trim_bench.BenchError, match="xdut.xreg.gate at 3.4 V"):
-        session.operating_point(SWEEP_POINT)

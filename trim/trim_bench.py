@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Trim accuracy testbench."""
 
-import argparse
 import csv
 import os
 import re
@@ -9,6 +8,7 @@ import select
 import subprocess
 import sys
 import time
+from array import array
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -28,48 +28,28 @@ VOUT_PLAUSIBLE = (0.5, 2.5)
 NODE_MARGIN_V = 0.5
 DIE_CHECK_V = 1e-5
 LOAD_SECONDS = 120
+SWEEP_SECONDS = 600
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
 
-# ngspice only warns when an operating point fails, and then falls back to a
-# transient or keeps the last solution, so any of these voids the point.
-NOT_CONVERGED = re.compile(r"Transient op|no convergence|Timestep too small|simulation\(s\) aborted|iteration limit",
-                           re.IGNORECASE)
-FAILED = re.compile(r"^[ \t]*(error|fatal)\b|error:|not available|no such|Unable to|can't|cannot",
-                    re.IGNORECASE | re.MULTILINE)
-NODE_VALUE = re.compile(r"^([\w.#()\[\]@-]+) = (\S+)$", re.MULTILINE)
-NOT_LOADED = re.compile(r"^[ \t]*(error|fatal)\b|interrupted due to error|unknown subckt|could not find|unable to open|"
-                        r"cannot open", re.IGNORECASE | re.MULTILINE)
+# ngspice goes on after most failures, so a line with any of these voids the sweep
+FAILED = re.compile(r"^.*(^[ \t]*(error|fatal)\b|error:|simulation\(s\) aborted|iteration limit|Transient op|"
+                    r"not started|no simulation|not available|no such|unable to|can't|cannot|unknown subckt|"
+                    r"could not find).*$", re.IGNORECASE | re.MULTILINE)
+GMIN_STEPPING = re.compile(r"Starting dynamic gmin stepping")
 
-# Gmin stepping on the divider string often meets a singular matrix on its
-# way. Accept that when a later gmin or source stepping completes, and fail a
-# singular matrix that remains after it.
-SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
-STEPPING_DONE = re.compile(r"stepping completed", re.IGNORECASE)
-
-# Leave out the direct Newton step first. From the all-zero guess it fails at
-# nearly every point and uses up its iterations before gmin stepping starts,
-# which made a sample five times slower. Fall back to a plain op. An op takes
-# one to ten seconds, yet source stepping has been seen to run for many minutes
-# at a point that a plain op solves in five, so the first attempt is cut short.
-ATTEMPTS = ((("option noopiter",), 60), ((), 600))
-
-# An op that no stepping solves (light load at -40 C, now and then at 27 C) is
-# reached instead by a DC sweep of temperature from a nearby start, which
-# carries each solution over to the next step. The sweep is written as an ASCII
-# raw file, so that every node of its last step is checked as an op's are.
-SWEEP_STEPS = 5
-SWEEP_START_OFFSET = 13.0
-SWEEP_RAW = "trim_sweep.raw"
-
+# ngspice solves an op, and the first point of a sweep, afresh by gmin
+# stepping in about 1400 Newton iterations, but every later point of a DC
+# sweep from the one before in a few. The deck therefore sweeps a resistor that
+# is connected to nothing, ngspice pauses after each point (stop after 1, then
+# step), and the bench alters the sources to the next point in the pause.
 DECK = """\
 * Outpost-Rail trim testbench
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
 
-* the benches' fixture (supply VSUP, reference, bias, range and trim pins) in the 1.2 V range;
-* the header gives vdd, and every point sets the supply, range and code by alter
+* the benches' fixture in the 1.2 V range; every point sets supply, range and code by alter
 .param range=0
 .include "{fixture}"
 
@@ -78,32 +58,14 @@ REN en_source en 1k
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
 RLOAD vout 0 {rload}
 
-* The [spice] options tie every node to ground through 10 Tohm (rshunt), which lets
-* gmin stepping through the divider string. The shunts move VOUT by less than the
-* solver tolerance. A node that would float no longer makes the matrix singular, so
-* the bench checks that every node stays within the supply instead.
+* swept in place of the points
+RSTEP step 0 1
 .end
 """
 
 
 class BenchError(RuntimeError):
     pass
-
-
-class NotConverged(BenchError):
-    pass
-
-
-class TimedOut(BenchError):
-    pass
-
-
-def first_match(pattern, text):
-    """The whole line that holds the first match of pattern, or None."""
-    found = pattern.search(text)
-    if not found:
-        return None
-    return text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip() or found[0]
 
 
 @dataclass(frozen=True)
@@ -114,247 +76,197 @@ class Point:
     iload: float
     temp: float
 
-    @property
-    def rload(self):
-        return select_code.VNOM[self.output_range] / self.iload
-
     def commands(self):
-        """The alter lines that put the bench at this point."""
-        def level(high):
-            return f"{self.vin if high else 0:g}"
-
-        lines = [f"option temp={self.temp:g}", f"alter vsup dc={self.vin:g}", f"alter ven dc={self.vin:g}",
-                 f"alter vrange dc={level(self.output_range)}"]
-        lines += [f"alter vt{bit} dc={level(self.code >> bit & 1)}" for bit in (3, 2, 1, 0)]
-        lines.append(f"alter rload resistance={self.rload:.6g}")
-        return lines
+        """The lines that put the bench at this point: every static pin at 0 or VIN, and the load."""
+        high = {"ven": 1, "vrange": self.output_range, **{f"vt{bit}": self.code >> bit & 1 for bit in (3, 2, 1, 0)}}
+        return [f"alter vsup dc={self.vin:g}", *(f"alter {name} dc={self.vin * on:g}" for name, on in high.items()),
+                f"alter rload resistance={select_code.VNOM[self.output_range] / self.iload:.6g}"]
 
     def __str__(self):
         return (f"range {self.output_range} code {self.code} {self.vin:g} V {self.iload * 1e3:g} mA "
                 f"{self.temp:g} C")
 
 
-def read_vout(text, point):
-    """VOUT from the log of one operating point, after checking that it converged at the right conditions."""
-    problem = first_match(FAILED, text)
-    if problem:
-        raise BenchError(f"operating point at {point} failed: {problem}")
-    settled = text[max((done.end() for done in STEPPING_DONE.finditer(text)), default=0):]
-    problem = first_match(NOT_CONVERGED, text) or first_match(SINGULAR, settled)
-    if problem:
-        raise NotConverged(f"operating point at {point} did not converge: {problem}")
-
-    temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if len(temps) != 1:
-        raise BenchError(f"operating point at {point} ran {len(temps)} analyses, not one")
-    if abs(temps[0] - point.temp) > 0.01:
-        raise BenchError(f"operating point at {point} ran at {temps[0]:g} C")
-
-    # Read every node voltage
-    values = {}
-    for name, number in NODE_VALUE.findall(text):
-        if "#branch" in name:
-            continue
-        try:
-            values[name] = float(number)
-        except ValueError:
-            raise BenchError(f"operating point at {point} printed {name} as {number!r}") from None
-    return checked_vout(values, point, f"operating point at {point}")
+def snake(*axes):
+    """Every combination of the axes' values, ordered so that each differs from the one before in one axis."""
+    if not axes:
+        return [()]
+    rest = snake(*axes[1:])
+    return [(value, *row) for index, value in enumerate(axes[0]) for row in (rest[::-1] if index % 2 else rest)]
 
 
-def checked_vout(values, point, what):
-    """VOUT from the node voltages {name: volts} of one solution, after checking the supply, VOUT and every node."""
-    if "vout" not in values or "vin" not in values:
-        raise BenchError(f"{what} printed no VOUT or VIN")
-    if abs(values["vin"] - point.vin) > 1e-6:
-        raise BenchError(f"{what} ran with VIN {values['vin']:g} V")
-    vout = values["vout"]
+def chains(bits):
+    """Every set of the bits 1 << 0 .. 1 << bits - 1, as the fewest chains in which each set adds one bit."""
+    if not bits:
+        return [[0]]
+    top = 1 << bits - 1
+    return [chain for below in chains(bits - 1)
+            for chain in ([*below, below[-1] | top], [value | top for value in below[:-1]]) if chain]
+
+
+def trim_points():
+    """The 32 points at the trim condition. A step on which a range or trim pin falls does not converge from the
+    point before, and ngspice solves it afresh, so the points follow the 10 chains on which pins only rise."""
+    return [Point(value >> 4, value & 15, TRIM_VIN, TRIM_LOAD, TRIM_TEMP) for chain in chains(5) for value in chain]
+
+
+def grid_points(codes, temp):
+    """The load and supply grid of each code and range, which start and end at the trim load and supply. 50 mA at
+    2.7 V is reached from 3.3 V, because one step from 10 to 50 mA near dropout does not converge."""
+    points = []
+    for code, output_range in snake(codes, (0, 1)):
+        home = Point(output_range, code, TRIM_VIN, TRIM_LOAD, temp)
+        points += [home, *(replace(home, vin=vin, iload=iload) for iload, vin in snake(LOADS, SUPPLIES)), home]
+    return points
+
+
+def read_raw(path):
+    """The variables [(name, kind)] and the values of each point from an ngspice binary raw file."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror or error}") from None
+    head, found, body = data.partition(b"Binary:\n")
+    lines = head.decode(errors="replace").splitlines()
+    if not found or "Variables:" not in lines:
+        raise BenchError(f"{path} is not an ngspice binary raw file")
+
+    # Read the header
+    fields = {key.strip(): value.strip() for key, _, value in (line.partition(":") for line in lines)}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} gives no variable or point count") from None
+    variables = [line.split()[1:3] for line in lines[lines.index("Variables:") + 1:]]
+    if fields.get("Flags") != "real" or len(variables) != count or any(len(item) != 2 for item in variables):
+        raise BenchError(f"{path} does not hold {count} real variables")
+
+    # Split the values by point
+    if len(body) != 8 * count * points:
+        raise BenchError(f"{path} holds {len(body)} bytes of values, not {count} variables at {points} points")
+    values = array("d", body)
+    return variables, [values[index * count:(index + 1) * count] for index in range(points)]
+
+
+def checked_vout(variables, values, point):
+    """VOUT at point from one row of a sweep, after checking the supply, VOUT and every node against it."""
+    what = f"the solution at {point}"
+    nodes = {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: volts
+             for (name, kind), volts in zip(variables[1:], values[1:]) if kind == "voltage"}
+    if "vout" not in nodes or "vin" not in nodes:
+        raise BenchError(f"{what} holds no VOUT or VIN")
+    if abs(nodes["vin"] - point.vin) > 1e-6:
+        raise BenchError(f"{what} has VIN at {nodes['vin']:g} V")
+    vout = nodes["vout"]
     if not VOUT_PLAUSIBLE[0] <= vout <= VOUT_PLAUSIBLE[1]:
-        raise BenchError(f"{what} gave VOUT {vout:g} V, outside {VOUT_PLAUSIBLE[0]} to "
-                         f"{VOUT_PLAUSIBLE[1]} V, so the regulator did not start or the solution is false")
-    for name, volts in values.items():
+        raise BenchError(f"{what} has VOUT at {vout:g} V, outside {VOUT_PLAUSIBLE[0]} to {VOUT_PLAUSIBLE[1]} V, "
+                         f"so the regulator did not start or the solution is false")
+    for name, volts in nodes.items():
         if not -NODE_MARGIN_V <= volts <= point.vin + NODE_MARGIN_V:
-            raise BenchError(f"{what} left {name} at {volts:g} V, beyond the supply, "
+            raise BenchError(f"{what} leaves {name} at {volts:g} V, beyond the supply, "
                              f"so it floats or the solution is false")
     return vout
 
 
-def read_sweep_end(path, point):
-    """VOUT at the last step of a temperature sweep to point, from ngspice's ASCII raw file, after the checks of
-    checked_vout on every node of that step."""
-    what = f"temperature sweep to {point}"
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"{what}: cannot read {path}: {error.strerror or error}") from None
+def read_sweep(text, path, steps):
+    """VOUT at each step from the log and raw file of one sweep, after checking that every step converged."""
+    what = f"sweep from {steps[0]}"
+    problem = FAILED.search(text)
+    if problem:
+        raise BenchError(f"{what} failed: {problem[0].strip()}")
+    temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not temps or any(abs(temp - steps[0].temp) > 0.01 for temp in temps):
+        raise BenchError(f"{what} ran at {', '.join(f'{temp:g}' for temp in sorted(temps)) or 'no'} C")
 
-    # Read the header
-    header = {}
-    for number, line in enumerate(lines):
-        if line in ("Variables:", "Values:"):
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    else:
-        raise BenchError(f"{what}: {path} has no variable list, so it is not an ASCII raw file")
-    try:
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise BenchError(f"{what}: {path} gives no variable or point count") from None
-    if points != SWEEP_STEPS + 1:
-        raise BenchError(f"{what} gave {points} steps, not {SWEEP_STEPS + 1}")
-
-    # Read the variables and the values of the last step
-    names = lines[number + 1:number + 1 + count]
-    values_at = number + 1 + count
-    rows = [line for line in lines[values_at + 1:] if line.strip()]
-    block = rows[(points - 1) * count:]
-    if lines[values_at:values_at + 1] != ["Values:"] or len(names) != count or len(rows) != points * count:
-        raise BenchError(f"{what}: {path} is cut short or is not an ASCII raw file")
-    fields = [name.split() for name in names]
-    try:
-        last = [float(line.split()[-1]) for line in block]
-        first_index = int(block[0].split()[0])
-    except (ValueError, IndexError):
-        raise BenchError(f"{what}: {path} holds a value that is not a number") from None
-    if first_index != points - 1 or any(len(field) != 3 for field in fields):
-        raise BenchError(f"{what}: {path} is not laid out as an ASCII raw file")
-    if fields[0][1] != "temp-sweep" or abs(last[0] - point.temp) > 0.01:
-        raise BenchError(f"{what} ended at {fields[0][1]} {last[0]:g}, not at {point.temp:g} C")
-
-    # Keep the node voltages, named as an op prints them
-    values = {}
-    for (_, name, kind), volts in zip(fields, last):
-        if kind == "voltage":
-            values[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = volts
-    return checked_vout(values, point, what)
+    variables, rows = read_raw(path)
+    if len(rows) != len(steps):
+        raise BenchError(f"{what} solved {len(rows)} of its {len(steps)} steps")
+    for index, values in enumerate(rows, start=1):
+        if values[0] != index:
+            raise BenchError(f"{what} holds step {values[0]:g} in place of step {index}")
+    return [checked_vout(variables, values, point) for point, values in zip(steps, rows)]
 
 
 class Session:
-    """One interactive ngspice process, so that a mismatch draw holds for every point of a sample."""
+    """One interactive ngspice process for the sample, so that the mismatch draw holds for every point."""
 
     def __init__(self, deck, log_path):
-        self.deck = deck
+        self.folder = deck.parent
         self.log = open(log_path, "w")
         self.blocks = 0
-        self.retries = 0
-        self.restarts = 0
-        self.sweeps = 0
-        self.start()
-
-    def start(self):
-        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", self.deck.name], cwd=self.deck.parent,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.solutions = 0
+        self.stepped = 0
         self.pending = b""
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
     def load(self):
-        problem = first_match(NOT_LOADED, self.run(["set numdgt=10"]))
+        # Pause every sweep after its first point
+        problem = FAILED.search(self.run(["set numdgt=10", "stop after 1"], LOAD_SECONDS))
         if problem:
-            raise BenchError(f"ngspice could not load the deck: {problem}")
+            raise BenchError(f"ngspice could not load the deck: {problem[0].strip()}")
 
-    def run(self, commands, seconds=LOAD_SECONDS):
+    def run(self, commands, seconds):
         """Send commands and return what ngspice printed until a closing marker."""
         self.blocks += 1
         marker = f"trim_block_{self.blocks}_done"
-        try:
-            self.process.stdin.write(("\n".join([*commands, f"echo {marker}"]) + "\n").encode())
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError("ngspice stopped early; see trim.log") from None
-
-        deadline, lines, model_notes, node_values = time.monotonic() + seconds, [], 0, 0
+        unsent = ("\n".join([*commands, f"echo {marker}"]) + "\n").encode()
+        deadline, lines, model_notes = time.monotonic() + seconds, [], 0
         while True:
             while b"\n" in self.pending:
                 line, self.pending = self.pending.split(b"\n", 1)
                 text = line.decode(errors="replace")
 
-                # Count the resistor model's range notes from Newton iterations, which
-                # run to thousands of lines an op, and keep them out of the log
+                # Count the resistor model's range notes from Newton iterations and keep them out of the log
                 if text.startswith("OSDI(debug)"):
                     model_notes += 1
                     continue
                 if text.strip() == marker:
                     if model_notes:
                         self.log.write(f"({model_notes} OSDI(debug) lines left out)\n")
-                    if node_values:
-                        self.log.write(f"({node_values} other node voltages left out)\n")
                     self.log.flush()
                     return "\n".join(lines)
                 lines.append(text)
-
-                # Log VIN and VOUT alone of the node voltages
-                value = NODE_VALUE.fullmatch(text)
-                if value and value[1] not in ("vin", "vout"):
-                    node_values += 1
-                    continue
                 self.log.write(text + "\n")
             left = deadline - time.monotonic()
             if left <= 0:
-                raise TimedOut(f"ngspice gave no answer in {seconds:g} s; see trim.log")
-            ready, _, _ = select.select([self.process.stdout], [], [], left)
-            if ready:
+                raise BenchError(f"ngspice gave no answer in {seconds:g} s; see trim.log")
+
+            # Write no more than the pipe takes at once, so that ngspice never waits on its own output
+            readable, writable, _ = select.select([self.process.stdout], [self.process.stdin] if unsent else [], [],
+                                                  left)
+            if writable:
+                try:
+                    unsent = unsent[os.write(self.process.stdin.fileno(), unsent[:select.PIPE_BUF]):]
+                except BrokenPipeError:
+                    raise BenchError("ngspice stopped early; see trim.log") from None
+            if readable:
                 chunk = os.read(self.process.stdout.fileno(), 65536)
                 if not chunk:
                     self.log.write(self.pending.decode(errors="replace"))
                     raise BenchError(f"ngspice stopped (exit code {self.process.wait()}); see trim.log")
                 self.pending += chunk
 
-    def operating_point(self, point):
-        try:
-            return self.plain_operating_point(point)
-        except (TimedOut, NotConverged):
-            raise
-        except BenchError as error:
-            if "could not be simulated" not in str(error):
-                raise
-            print(f"trim: {error}; sweeping the temperature to it instead", flush=True)
-            self.sweeps += 1
-            return self.swept_operating_point(point)
-
-    def swept_operating_point(self, point):
-        """VOUT at point from the last step of a DC temperature sweep that ends at its temperature."""
-        start = TRIM_TEMP if point.temp != TRIM_TEMP else TRIM_TEMP + SWEEP_START_OFFSET
-        step = (point.temp - start) / SWEEP_STEPS
-        # Remove the last sweep's file first, so that a sweep that writes none cannot be read from it
-        raw = self.deck.parent / SWEEP_RAW
+    def sweep(self, points, name):
+        """{point: VOUT}, solved in one DC sweep in which every point starts from the one before."""
+        raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        text = self.run(["reset", "destroy all", *point.commands(), f"dc temp {start:g} {point.temp:g} {step:.6g}",
-                         "set filetype=ascii", f"write {SWEEP_RAW}"], ATTEMPTS[-1][1])
-        problem = first_match(FAILED, text) or first_match(NOT_CONVERGED, text)
-        if problem:
-            raise BenchError(f"temperature sweep to {point} failed: {problem}")
-        return read_sweep_end(raw, point)
 
-    def plain_operating_point(self, point):
-        # Reload the circuit before every op. Otherwise an op starts from the state
-        # that the last one left, and from there some points fall through to the
-        # transient op. The reload takes 0.15 s, keeps the mismatch draw and
-        # clears the options of the last attempt.
-        # Drop the last plot too, so that a failed op cannot print the previous VOUT.
-        for attempt, (options, seconds) in enumerate(ATTEMPTS, start=1):
-            last = attempt == len(ATTEMPTS)
-            try:
-                text = self.run(["reset", "destroy all", *options, *point.commands(), "op", "print all"], seconds)
-                return read_vout(text, point)
-            except TimedOut as error:
-                if last:
-                    raise TimedOut(f"operating point at {point}: {error}") from None
-                # An op cannot be interrupted, so start ngspice again on the same deck.
-                # The seed is in the deck, so the new process draws the same mismatch.
-                self.stop()
-                self.log.write("(ngspice stopped and started again)\n")
-                self.start()
-                self.load()
-                self.restarts += 1
-                reason = f"operating point at {point} took over {seconds:g} s"
-            except NotConverged as error:
-                if last:
-                    raise
-                reason = str(error)
-            self.retries += 1
-            print(f"trim: {reason}; trying again with {' '.join(ATTEMPTS[attempt][0]) or 'a plain op'}", flush=True)
+        # Drop the last plot, set the first point, then alter and step to each next one
+        commands = ["destroy all", f"option temp={points[0].temp:g}", *points[0].commands(),
+                    f"dc rstep 1 {len(points)} 1"]
+        for point in points[1:]:
+            commands += [*point.commands(), "step"]
+        text = self.run([*commands, "resume", "set filetype=binary", f"write {raw.name}"], SWEEP_SECONDS)
 
-    def stop(self):
+        # Read every step, then drop the raw file, which holds every node of every step
+        vouts = read_sweep(text, raw, points)
+        raw.unlink()
+        self.solutions += len(points)
+        self.stepped += len(GMIN_STEPPING.findall(text))
+        return dict(zip(points, vouts))
+
+    def close(self):
         if self.process.poll() is None:
             try:
                 self.process.stdin.write(b"quit\n")
@@ -363,9 +275,6 @@ class Session:
             except (BrokenPipeError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
-
-    def close(self):
-        self.stop()
         self.log.close()
 
 
@@ -386,12 +295,10 @@ def measure(session, folder, temp):
     started = time.monotonic()
 
     # Measure every code at the trim condition
-    print(f"trim: 32 operating points at {TRIM_TEMP:g} C, {TRIM_VIN:g} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
-    table = {}
-    for output_range in select_code.VNOM:
-        for code in select_code.CODES:
-            point = Point(output_range, code, TRIM_VIN, TRIM_LOAD, TRIM_TEMP)
-            table[output_range, code] = session.operating_point(point)
+    print(f"trim: 32 points at {TRIM_TEMP:g} C, {TRIM_VIN:g} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
+    first = trim_points()
+    solved = session.sweep(first, "trim_table")
+    table = {(point.output_range, point.code): solved[point] for point in first}
     write_csv(folder / "trim_table.csv", select_code.COLUMNS,
               [(output_range, code, f"{vout:.9f}") for (output_range, code), vout in sorted(table.items())])
 
@@ -402,43 +309,36 @@ def measure(session, folder, temp):
           flush=True)
 
     # Sweep load and supply with the selected code and with code 8
-    codes = list(dict.fromkeys([choice.code, select_code.NEUTRAL_CODE]))
-    grid = [Point(output_range, 0, vin, iload, temp)
-            for output_range in select_code.VNOM for vin in SUPPLIES for iload in LOADS]
-    print(f"trim: {len(grid) * len(codes)} operating points at {temp:g} C with code "
-          f"{' and '.join(map(str, codes))}", flush=True)
-    results = {code: [(replace(point, code=code), session.operating_point(replace(point, code=code)))
-                      for point in grid] for code in codes}
+    codes = sorted({choice.code, select_code.NEUTRAL_CODE})
+    grid = [Point(output_range, code, vin, iload, temp)
+            for code in codes for output_range in select_code.VNOM for vin in SUPPLIES for iload in LOADS]
+    print(f"trim: {len(grid)} points at {temp:g} C with code {' and '.join(map(str, codes))}", flush=True)
+    solved = session.sweep(grid_points(codes, temp), "trim_grid")
+    results = [(point, solved[point]) for point in grid]
     write_csv(folder / "trim_grid.csv", ("range", "code", "vin_v", "iload_a", "temp_c", "vout_v", "err_pct"),
               [(point.output_range, point.code, point.vin, point.iload, point.temp, f"{vout:.9f}",
-                f"{select_code.error_pct(point.output_range, vout):.5f}")
-               for code in codes for point, vout in results[code]])
+                f"{select_code.error_pct(point.output_range, vout):.5f}") for point, vout in results])
 
     # Check that the die is still the same
-    first = Point(0, 0, TRIM_VIN, TRIM_LOAD, TRIM_TEMP)
-    again = session.operating_point(first)
+    again = session.sweep(first[:1], "trim_die")[first[0]]
     if abs(again - table[0, 0]) > DIE_CHECK_V:
-        raise BenchError(f"VOUT at {first} moved from {table[0, 0]:.9f} V to {again:.9f} V within the session, "
+        raise BenchError(f"VOUT at {first[0]} moved from {table[0, 0]:.9f} V to {again:.9f} V within the session, "
                          f"so the mismatch draw or the netlist changed")
 
     # Report
-    trimmed = worst_error(results[choice.code])
-    untrimmed = worst_error(results[select_code.NEUTRAL_CODE])
+    trimmed = worst_error([item for item in results if item[0].code == choice.code])
+    untrimmed = worst_error([item for item in results if item[0].code == select_code.NEUTRAL_CODE])
     print(f"trim: worst with code {choice.code} is {trimmed[1]:+.3f} % at {trimmed[0]}", flush=True)
     if choice.code != select_code.NEUTRAL_CODE:
         print(f"trim: worst with code 8 is {untrimmed[1]:+.3f} % at {untrimmed[0]}", flush=True)
-    print(f"trim: sample took {time.monotonic() - started:.1f} s, {session.retries} points needed a second attempt, "
-          f"ngspice restarted {session.restarts} times, {session.sweeps} reached by a temperature sweep", flush=True)
+    print(f"trim: sample took {time.monotonic() - started:.1f} s for {session.solutions} solutions, "
+          f"{session.stepped} of them by gmin stepping", flush=True)
     print(f"trim_code = {choice.code}")
     print(f"err_pct = {abs(trimmed[1]):.5f}")
     print(f"untrimmed_err_pct = {abs(untrimmed[1]):.5f}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim accuracy testbench, run by signoff once a corner and sample.")
-    parser.add_argument("--top", default=TOP, help=f"top-level netlist, relative to the project (default {TOP})")
-    args = parser.parse_args(argv)
-
+def main():
     try:
         # Read the conditions from signoff
         unset = [name for name in ENVIRONMENT if not os.environ.get(name)]
@@ -450,7 +350,7 @@ def main(argv=None):
             temp = float(os.environ["SIGNOFF_TEMP"])
         except ValueError:
             raise BenchError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
-        top = (ROOT / args.top).resolve()
+        top = (ROOT / TOP).resolve()
         fixture = (ROOT / FIXTURE).resolve()
         for path in (header, netlist, top, fixture):
             if not path.is_file():
@@ -461,8 +361,7 @@ def main(argv=None):
         # Write the deck
         deck = folder / "trim.sp"
         deck.write_text(DECK.format(header=header.resolve(), netlist=netlist.resolve(), top=top, fixture=fixture,
-                                    vin=TRIM_VIN,
-                                    rload=f"{select_code.VNOM[0] / TRIM_LOAD:g}"))
+                                    vin=TRIM_VIN, rload=f"{select_code.VNOM[0] / TRIM_LOAD:g}"))
 
         # Run one session for the whole sample
         session = Session(deck, folder / "trim.log")
