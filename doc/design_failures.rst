@@ -137,6 +137,34 @@ phase margin 55 deg or more. A 1 um long load mirror gave sigma 0.22 % but
 negative phase margin, and a slope of 0.10 gave 45 deg at 5 mA; neither was
 kept.
 
+Trim operating points at -40 C did not converge
+-----------------------------------------------
+
+Cause: in the first whole CI run, 16 of the 60 trim samples stopped on an
+operating point that neither gmin nor source stepping solved, mostly at light
+load and -40 C (ss_cold, ff_cold) and once at 27 C. With the transient
+fallback off, each such point is an error, so trim_error had no value there.
+
+Fix: the trim bench reaches such a point by a DC sweep of temperature in five
+steps from 27 C (from 40 C for a point at 27 C), which carries each solution
+to the next, and takes VOUT from the last step. In the next CI run every
+sample finished and the worst trimmed error was 1.16 % (ss_hot).
+
+The first form of this fallback read only VIN and VOUT from the sweep's last
+step, so a sweep that ended on a wrong internal state could pass unseen. It
+now writes the sweep as an ASCII raw file, removed before each sweep, and
+checks every node of the last step as it does for an operating point.
+
+The trim deck first typed its own copy of the benches' fixture and set its
+own shunt of 100 TOhm over the 10 TOhm of the [spice] options. It now
+includes benches/fixture.inc and keeps the shared shunt. In one run of the
+trim bench at ss_cold and one at tt (`signoff sim ... trim`, schematic) no
+point needed the temperature sweep, against 1 to 7 a sample at ss_cold
+before, and every sample's error moved by less than 0.002 %, inside the
+solver's tolerance.
+
+This fallback was removed with the next entry's fix.
+
 Trim samples took up to 636 s
 -----------------------------
 
