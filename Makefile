@@ -47,7 +47,7 @@ signoff: build/gds/ldo_core.gds
 
 # block benches at the crossing corners, outside CI; results are recorded in doc/
 CROSSINGS := x_ss_cold_bcs x_ff_hot_low x_ff_hot_wcs x_ff_cold_wcs x_ss_hot_high
-crossings:
+crossings: build/gds/ldo_core.gds
 	@for corner in $(CROSSINGS); do \
 	  for bench in function feedback loop dropout mode_change; do \
 	    echo "== $$bench at $$corner"; \

@@ -230,7 +230,15 @@ run on the schematic with the loop bench (ESR 10 mOhm unless named):
    Normal state: 80.0 deg or more at every corner, load, ESR and range
    (`signoff sim signoff/outpost_rail.toml loop --schematic`, 100 runs);
    12 samples at tt, 1, 5 and 20 mA, both ranges: 81.3 to 90.4 deg. With NC
-   held 0.5 V below VIN: 78 deg or more at tt and ff_cold. Kept.
+   held 0.5 V below VIN: 78 deg or more at tt and ff_cold. Kept. With the
+   core drawn and extracted, the CI run of d3aae92 gives 72.2 deg or more at
+   every corner and 73.2 to 85.5 deg over the 12 samples. A scratch
+   transient deck (schematic, tt, 1.2 V range, 10 mOhm, not kept) pulsed the
+   load to 50 mA for 20 us and then stepped it by 1 mA for 20 us at 60 us and
+   at 300 us. At a 0.1 mA base NC was still 0.46 V below VIN at 300 us, yet
+   both steps gave the same 1.13 mV dip and no overshoot above the operating
+   point; at a 1 mA base the step taken with NC 0.53 V low gave a 0.78 mV dip
+   and no overshoot, the settled one 0.69 mV and 0.27 mV.
 
 The price is load regulation: the output error at code 8 is 0.54 % at tt,
 50 mA (0.03 % with the gain of 5000), which the trim at 5 mA centres. The

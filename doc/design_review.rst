@@ -78,8 +78,8 @@ their own runs.
    * - C1
      - The locked rows are judged on the schematic only, while layout wiring on ea_out lowers p_ea.
      - serious
-     - The core is not drawn yet. Until the decks include the extracted core, the item stands in signoff/pending (extracted_core).
-     - none yet
+     - The core is drawn by layout/ldo_core.py, and every bench of signoff/outpost_rail.toml simulates its extracted netlist (C only). In the CI run of d3aae92 the lowest phase margin was 72.2 deg against 80.0 deg for the schematic of the same circuit (`signoff sim signoff/outpost_rail.toml loop --schematic`) (ff_cold, 5 mA, 1.2 V range, 10 mOhm), mostly from the cap_cmim's bottom plate on NC (34 fF to GND).
+     - every row of signoff/outpost_rail.toml; signoff/ldo_core.toml (DRC, LVS, extraction)
    * - C2
      - A start-up bench that takes its last sample as the final value can call a still-falling output settled.
      - major
@@ -139,7 +139,7 @@ their own runs.
      - XMRC is a current source of Isense/240 (5 to 217 nA) once NC moves more than a few thermal voltages below VIN. After a load release, a RANGE change or an enable, ea_out falls 1 to 1.3 V within microseconds, NC is left that far below VIN for up to a millisecond at light load, and the lag branch is open. With the DC gain of 5000 the margin in that state was 16 deg at 0.1 mA and 8 deg at 1 mA (loop bench with NC held 0.3 V low, tt, schematic).
      - serious
      - The amplifier's DC gain is held near 340 by its load mirror's output resistance, so the loop is stable whatever state XMRC is in: 78 deg or more with NC held 0.5 V low at tt and ff_cold.
-     - loop bench with NC forced low (a scratch deck, recorded in doc/design_failures.rst); phase_margin at every corner
+     - loop bench with NC forced low and a transient load pulse followed by probe steps (scratch decks, recorded in doc/design_failures.rst); phase_margin at every corner
    * - D2
      - On disable, ea_out is pulled to VIN and XCC lifts NC 1.2 to 2.1 V above VIN, which forward-biases XMRC's drain and injects 2.5 to 7 pC into the substrate.
      - minor

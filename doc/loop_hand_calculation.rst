@@ -51,14 +51,19 @@ At 50 mA with A_f = 0.67 (loop bench, buffer gain) and beta = 0.5:
 - the gate pole (above 20 MHz) and the VFB node (about 8 MHz) cost about 8 deg
 - Cff (0.5 pF, zero near 0.8 MHz) gives back about 15 deg
 
-PM = 90 - 7 - 5 - 8 + 15 = 85 deg. The loop bench gives 0.49 MHz and 84 deg
-at tt, 50 mA, 1.2 V range, 10 mOhm (`signoff sim ... loop --schematic`). The
+PM = 90 - 7 - 5 - 8 + 15 = 85 deg. The loop bench gives 0.49 MHz and 79 deg
+at tt, 50 mA, 1.2 V range, 10 mOhm, with the core extracted (CI run of
+d3aae92). The
 lowest margin of the schematic over every corner, load, ESR and range is
-80.0 deg (ff_cold, 5 mA, 1.2 V range, 10 mOhm).
+80.0 deg (ff_cold, 5 mA, 1.2 V range, 10 mOhm; `signoff sim ... loop
+--schematic` on the circuit of commit bf050fa). With the core extracted it is
+72.2 deg at the same point (CI run of d3aae92): the cap_cmim's bottom plate
+and the wiring add about 50 fF to NC and ea_out.
 
 Light load
 ----------
 
 At 0.1 mA the crossover is A_m A_f beta gm_p / (2 pi C_L) = 180 x 0.93 x 0.5 x
 2.5 mS / (2 pi x 1 uF) = 33 kHz, five times the lag zero, so the network costs
-about 11 deg there. The loop bench gives 33 kHz and 84 deg at tt.
+about 11 deg there. The loop bench gives 33 kHz and 82 deg at tt, extracted
+(same run).

@@ -369,22 +369,14 @@ def test_session_reads_until_the_marker_and_keeps_model_notes_out_of_the_log(fak
     assert "stop after 1" in log
 
 
-def test_session_fails_when_ngspice_hangs(fake_ngspice, monkeypatch):
-    monkeypatch.setenv("FAKE_HANG", "step")
+@pytest.mark.parametrize("variable, seconds, message", [("FAKE_HANG", 1, "no answer in 1 s"),
+                                                        ("FAKE_EXIT", 20, "exit code 3")])
+def test_session_fails_when_ngspice_hangs_or_stops(fake_ngspice, monkeypatch, variable, seconds, message):
+    monkeypatch.setenv(variable, "step")
     session = trim_bench.Session(fake_ngspice, fake_ngspice.parent / "trim.log")
     try:
-        with pytest.raises(trim_bench.BenchError, match="no answer in 1 s"):
-            session.run(["step"], 1)
-    finally:
-        session.close()
-
-
-def test_session_fails_when_ngspice_stops(fake_ngspice, monkeypatch):
-    monkeypatch.setenv("FAKE_EXIT", "step")
-    session = trim_bench.Session(fake_ngspice, fake_ngspice.parent / "trim.log")
-    try:
-        with pytest.raises(trim_bench.BenchError, match="exit code 3"):
-            session.run(["step"], 20)
+        with pytest.raises(trim_bench.BenchError, match=message):
+            session.run(["step"], seconds)
     finally:
         session.close()
 

@@ -9,15 +9,29 @@ A 4-bit code (T3..T0) trims the output in 0.5 % steps from -4 % to +3.5 %.
 Its gate buffer is biased adaptively. A sense PMOS beside the pass device
 carries Io/1000, and a mirror stage returns 1.5 x (Isense + 2 uA) as the
 pull-up current of a PMOS source follower on the pass gate, so the ground
-current is Iq = K_I x Io + Iq,base with K_I of about 1/254. The buffer burns
+current is Iq = K_I x Io + Iq,base with K_I of about 1/277. The buffer burns
 little while the domain sleeps and pulls the gate down through its own channel
-when the load steps up. A share of the same current (0.15 x, plus 1 uA) also
-lowers the error amplifier's output resistance, so the amplifier's gain falls
-and its pole rises as the crossover moves up with the load.
+when the load steps up.
+
+The loop is compensated by the output capacitor and a lag network on the
+error amplifier's output: a 5 pF cap_cmim in series with a PMOS at zero Vds
+(XMRC) whose gate is the mirror stage's diode node, so its resistance falls
+from 5 MOhm at 0.1 mA to 0.7 MOhm at 50 mA and the amplifier's mid-band gain
+falls with the load. No DC current flows in the network, so it adds no offset,
+and the amplifier carries no load-dependent current. The amplifier's own DC
+gain is about 340. doc/loop_hand_calculation.rst gives the numbers.
+
+The static pins EN, RANGE and T3..T0 are regenerated on VIN by three
+inverters each, so CMOS levels referred to VIN work (high from 0.7 x VIN, low
+up to 0.3 x VIN). With EN low every bias is off, GATE and ea_out sit at VIN,
+and an NMOS discharge device holds VOUT at GND.
 
 Every device is sg13_hv, rppd or cap_cmim. The circuit is hand-written SPICE
 in `cells/`; only the divider and the mux are typed out by
-`cells/gen_feedback.py`. Nothing in this release is drawn yet.
+`cells/gen_feedback.py`. The core (ldo_core: error amplifier, mirror stage and
+buffer) is drawn by `layout/ldo_core.py` from the kit's PCells, and every
+bench simulates its extracted netlist; the pass device, divider and mux are
+simulated from their schematics.
 
 ## Block diagram
 
@@ -25,18 +39,19 @@ in `cells/`; only the divider and the mux are typed out by
  VIN ──────────────┬──────────────────────────┬───────────────┐
                    │                          │               │
  VREF 0.6 V ─(-)┌──┴───────┐ ea_out ┌─────────┴─┐ GATE  ┌─────┴──────────┐
-                │ ldo_ea   ├───────►│ldo_buffer ├──────►│ ldo_pass       │
- VFB ───────(+) │ folded   │        │PMOS source│◄──┐   │ MP 5 mm/0.45   ├──┬── VOUT
- IBIAS 1 uA ───►│ cascode  │        │follower   │   │   │ MS 5 um/0.45   │  │
- EN ───────────►│ + bias   │        └───────────┘   │   └──────┬─────────┘  │
-                │ + enable │◄─IADP─┐┌───────────┐   │ pull-up  │ SENSE      │
-                └────┬─────┘       └┤ldo_mirror ├───┘          │ = Io/1000  │
-                     └─────IBUF────►│           │◄─────────────┘            │
+                │ ldo_ea   ├───┬───►│ldo_buffer ├──────►│ ldo_pass       │
+ VFB ───────(+) │ folded   │   │    │PMOS source│◄──┐   │ MP 5 mm/0.45   ├──┬── VOUT
+ IBIAS 1 uA ───►│ cascode  │   │    │follower   │   │   │ MS 5 um/0.45   │  │
+ EN ──►regen ──►│ + bias   │   │    └───────────┘   │   │ XMDIS to GND   │  │
+                │ + enable │  XCC 5 pF              │   └──────┬────┬────┘  │
+                └────┬─────┘   │    ┌───────────┐   │ pull-up  │    │OFF    │
+                     │         └─NC─┤ldo_mirror ├───┘          │SENSE=Io/1000
+                     └─────IBUF────►│ XMRC (PD) │◄─────────────┘            │
    ldo_core = ldo_ea + ldo_mirror + └───────────┘                           │
-   ldo_buffer                                                               │
+   ldo_buffer (drawn)                                                       │
               ┌─────────────┐  32 taps  ┌───────────┐                       │
   VFB ◄───────┤ ldo_mux     │◄──────────┤ldo_divider├───────────────────────┤
-  RANGE,T3..0►│ 5-level NMOS│           │rppd string│  Cff 0.5 pF cap_cmim  │
+  RANGE,T3..0►│ regen + NMOS│           │rppd string│  Cff 0.5 pF cap_cmim  │
               │ switch tree │           │+ Cff      │  from VOUT to VFB     │
               └─────────────┘           └───────────┘                       │
                                                          1 uF + ESR, load ──┘
@@ -44,40 +59,55 @@ in `cells/`; only the divider and the mux are typed out by
 
 ## Results
 
-The figures below come from the CI run of commit d506abc on a clean clone
-(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). All
-are from the schematic with estimated wire loads; nothing is extracted yet.
-The tt column is the worst value at the typical corner, the next column the
-worst over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the
-trim rows hold 12 mismatch samples at each corner.
+The figures below come from the CI run of commit d3aae92 on a clean clone
+(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). The
+core is the extracted layout (C only) and the pass device, divider and mux are
+schematics; signoff labels such mixed runs "on the schematic". The tt column
+is the worst value at the typical corner, the next column the worst over the
+five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold
+12 mismatch samples at each corner.
 
-| row | limit | tt (schematic) | worst, every corner (schematic) | status |
+| row | limit | tt | worst, every corner | status |
 |---|---|---|---|---|
-| function_tt, output error at code 8 | at most 1.5 % | 0.84 % | 0.84 % (tt only) | met |
-| function, output error at code 8 | at most 3 % | 0.84 % | 1.03 % | met |
-| trim_error, error after trim | at most 1.5 % | 1.01 % | 1.15 % | met |
-| untrimmed_error, error before trim | printed | 1.98 % | 2.13 % | printed |
-| phase_margin | at least 45 deg | 55.6 deg | 55.0 deg | met |
-| undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 12.1 mV | 16.2 mV | met |
+| function_tt, output error at code 8 | at most 1.5 % | 0.54 % | 0.54 % (tt only) | met |
+| function, output error at code 8 | at most 3 % | 0.54 % | 0.65 % (ss_hot) | met |
+| trim_error, error after trim | at most 1.5 % | 0.48 % | 0.61 % (ss_hot) | met |
+| untrimmed_error, error before trim | printed | 1.51 % | 1.82 % (ff_hot) | printed |
+| phase_margin | at least 45 deg | 74.3 deg | 72.2 deg (ff_cold, 5 mA) | met |
+| undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 13.7 mV | 18.3 mV (ss_hot) | met |
 | settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
-| dropout at 50 mA, 1.8 V | at most 800 mV | 577 mV | 745 mV | met |
-| gate_low at 2.6 V, 50 mA | at most 1.3 V | 1.07 V (printed, judged at ss_cold only) | 1.14 V (ss_cold) | met |
-| psrr at 1 kHz, 1 mA | at least 50 dB | 67.9 dB | 66.8 dB | met |
-| ground_current at 100 uA | at most 40 uA | 36.4 uA | tt only | met |
-| ground_current_stretch | at most 25 uA | 36.4 uA | tt only | missed (stretch) |
-| startup to 1 % | at most 200 us | 4.6 us | 15.1 us | met |
-| startup_fast | at most 50 us | 4.6 us | 15.1 us | met (stretch) |
-| startup_overshoot | at most 3 % | 0 % | 0.0003 % | met (stretch) |
+| dropout at 50 mA, 1.8 V | at most 800 mV | 453 mV | 611 mV (ss_cold) | met |
+| gate_low at 2.6 V, 50 mA | at most 1.3 V | judged at ss_cold only | 1.07 V (ss_cold) | met |
+| psrr at 1 kHz, 1 mA | at least 50 dB | 67.2 dB | 66.7 dB (ff_cold) | met |
+| ground_current at 100 uA | at most 40 uA | 37.3 uA | tt only | met |
+| ground_current_stretch | at most 25 uA | 37.3 uA | tt only | missed (stretch) |
+| startup to 1 % | at most 200 us | 4.8 us | 14.0 us (ss_hot) | met |
+| startup_fast | at most 50 us | 4.8 us | 14.0 us | met (stretch) |
+| startup_overshoot | at most 3 % | 0.00003 % | 0.72 % (ff_cold) | met (stretch) |
 | model_agreement | at most 15 % | no model yet | | open, in `signoff/pending` |
-| core_area | printed | not drawn yet | | not measured (stretch) |
-| trim_codes (project), every code against its step | at most 0.25 % | 0.12 % | tt only | met |
-| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.0002 % | 0.0004 % | met |
+| core_area | printed | 13,856 um2 | | printed (stretch) |
+| phase_margin_mismatch (project), 12 samples, 1 to 20 mA | at least 45 deg | 73.2 deg | tt only | met |
+| pin_levels (project), pins at 0.7 and 0.3 x VIN | at most 3 % | 0.54 % | 0.65 % (ss_hot) | met |
+| pin_shift (project), change from rail-level pins | at most 0.05 % | 0.0003 % | 0.0004 % | met |
+| shutdown (project), VOUT with EN low, no load | at most 50 mV | 0.008 mV | 5.2 mV (ff_hot) | met |
+| trim_codes (project), every code against its step | at most 0.25 % | 0.13 % | tt only | met |
+| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.018 % | 0.024 % | met |
 | tap_ratio (project), divider and mux | at most 0.05 % | 0.002 % | 0.016 % | met |
 
-The iq bench also prints the ground current against load at tt: 35.7, 40.3,
-78.7 and 229.7 uA at 0.1, 1, 10 and 50 mA in the 1.2 V range, which gives
-K_I = 1/257 and Iq,base = 35.3 uA (36.4, 41.2, 80.4, 233.2 uA and 1/254 in
-the 1.8 V range).
+The core's own configuration, `signoff/ldo_core.toml`, passed in the same CI
+run with SIGNOFF PASS: DRC, LVS, C extraction, the row core_gain (DC gain
+from VFB to GATE, at least 48 dB) at tt, ss_cold and ff_hot, the area, and
+its planted layout fault.
+
+The iq bench also prints the ground current against load at tt: 36.6, 40.6,
+75.1 and 215.3 uA at 0.1, 1, 10 and 50 mA in the 1.2 V range, which gives
+K_I = 1/279 and Iq,base = 36.2 uA (37.3, 41.5, 76.7, 218.6 uA and 1/275 in
+the 1.8 V range). These include the 1 uA of IBIAS and the current of its
+20 MOhm, which the benches feed from VIN behind the ammeter. With EN low the
+supply current is 1.17 uA at tt and 1.80 uA at ff_hot, the 1 uA of IBIAS
+included. Enabling the output draws an inrush of about 1.03 A from VIN into
+the 1 uF at tt (startup bench), because the macro has no soft start or
+current limit.
 
 ## Set-up and commands
 
@@ -91,43 +121,70 @@ On a fresh machine:
 
 | command | what it does |
 |---|---|
+| `make` | regenerates the divider and mux netlists and draws the core into `build/gds/ldo_core.gds` |
 | `make results` | runs every bench at the typical corner and prints the results table |
-| `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/outpost_rail.toml` whole |
+| `make layout-png` | redraws `layout/ldo_core.png` |
+| `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
+| `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
+| `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-56 min 9 s (commit d506abc, 2026-12-25), of which the spec check of
-`signoff run` took 3354 s, mostly for the 60 trim samples (118 to 636 s
-each, eight at a time). The run's lock check compared 2 of 2 locked files
-and passed.
-The verdict is SIGNOFF OPEN: every binding row is met except model_agreement,
-whose model is not built yet and which stands in `signoff/pending` with the
-other parts not built yet.
+25 min 54 s (commit d3aae92, 2026-12-25, empty HOME). The spec check of
+`signoff run signoff/outpost_rail.toml` took 1506 s of it, and the three
+slowest benches were trim (60 samples, about 5200 CPU-seconds, 87 s a sample),
+loop (172 runs, about 3300 CPU-seconds) and startup (20 runs, about
+1300 CPU-seconds). `signoff/ldo_core.toml` took under 30 s. The lock check
+compared 2 of 2 locked files and passed. The verdict of the regulator's
+configuration is SIGNOFF OPEN: every binding row is met except
+model_agreement, whose model is not built yet and which stands in
+`signoff/pending` with the other parts not built yet.
 
 ## Ports
 
 | cell | ports |
 |---|---|
 | outpost_rail | VIN GND VOUT VREF IBIAS EN RANGE T3 T2 T1 T0 |
-| ldo_core | VIN GND VREF VFB IBIAS EN GATE SENSE |
-| ldo_ea | VIN GND INN INP OUT IBIAS EN IBUF IADP |
-| ldo_mirror | VIN GND SENSE IBUF GATE IADP |
+| ldo_core | VIN GND VREF VFB IBIAS EN GATE SENSE OFF |
+| ldo_ea | VIN GND INN INP OUT IBIAS EN IBUF ENR ENB |
+| ldo_mirror | VIN GND SENSE IBUF GATE COMP ENR |
 | ldo_buffer | VIN GND IN GATE EN |
-| ldo_pass | VIN GATE VOUT SENSE |
+| ldo_pass | VIN GND GATE VOUT SENSE OFF |
 | ldo_divider | VOUT GND VFB_C A0..A15 B0..B15 |
 | ldo_mux | VIN GND VFB RANGE T3 T2 T1 T0 A0..A15 B0..B15 |
 
-RANGE high selects 1.8 V. Code 8 is 0 %, code 0 is -4 % and code 15 is
-+3.5 %. EN low turns every bias off, holds GATE and ea_out at VIN and leaves
-VOUT undriven. Static pins sit at 0 or VIN.
+The static pins take CMOS levels referred to VIN:
 
-Two ports differ from the plan. `ldo_ea` and `ldo_mirror` share IADP, the
-load-proportional current that sets the amplifier's output resistance,
-because a fixed-gain amplifier could not hold 45 deg of phase margin (see
-`doc/design_failures.rst`). IBUF flows from the amplifier into the mirror
-stage, where it also biases the clamp of the sensed current. The top file
-also holds `outpost_rail_loop`, the same regulator with the feedback node
-brought out twice, so that the loop bench can break the loop at VFB;
-`outpost_rail` joins the two ends.
+| pin | low | high | meaning |
+|---|---|---|---|
+| EN | 0 to 0.3 x VIN | 0.7 x VIN to VIN | high enables the regulator |
+| RANGE | 0 to 0.3 x VIN | 0.7 x VIN to VIN | high selects 1.8 V |
+| T3..T0 | 0 to 0.3 x VIN | 0.7 x VIN to VIN | trim code; 8 is 0 %, 0 is -4 %, 15 is +3.5 % |
+
+A pin between the rails draws a crowbar current of about 0.1 uA in its
+first inverter (0.8 uA for all six at tt). EN low turns every bias off, holds
+GATE and ea_out at VIN and pulls VOUT to GND through XMDIS.
+
+ldo_ea's ENR and ENB are its regenerated enable and its complement; ENR
+drives the buffer's off-switch and the lag network's, and ENB leaves ldo_core
+as OFF for the discharge device in ldo_pass. IBUF flows from the amplifier
+into the mirror stage, where it also biases the clamp of the sensed current.
+COMP is ea_out, where the mirror stage's lag network hangs. The top file also
+holds `outpost_rail_loop`, the same regulator with the feedback node brought
+out twice, so that the loop bench can break the loop at VFB; `outpost_rail`
+joins the two ends.
+
+## Layout
+
+![ldo_core layout, generated by layout/ldo_core.py](layout/ldo_core.png)
+
+The core measures 85.3 x 162.5 um (13,856 um2) and holds 715 fF of extracted
+wiring. Six rows of PCells sit above the 5 pF capacitor, each with a
+substrate or well tie strip along its length, and every gate and diffusion
+runs on Metal2 tracks to a column of Metal3 buses on the right. The input pair
+is common-centroid with dummies, and the folding sinks, load mirror, sense
+mirror with its degeneration, and pull-up mirror are interdigitated with
+dummies. The planted fault `tests/faults/core_pair_crossed.patch` crosses the
+input pair's drains in the script, and LVS catches it.
 
 ## Layout of the repository
 
@@ -136,9 +193,11 @@ brought out twice, so that the loop bench can break the loop at VFB;
 | `cells/` | one subcircuit a file; `gen_feedback.py` writes `ldo_divider.spice` and `ldo_mux.spice` |
 | `benches/` | ngspice decks, one a bench, sharing `fixture.inc` |
 | `trim/` | production code selection (`select_code.py`) and the trim bench |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `layout/` | `ldo_core.py`, which draws the core, and its picture |
+| `signoff/` | the configurations of the regulator and the core, the locked limits and the list of open items |
 | `tests/` | unit tests, their cases, and planted faults (`tests/faults/`) |
-| `doc/` | design review table, loop calculation, design failure notes |
+| `doc/` | design review table, loop calculation, design failure notes, crossing-corner and mismatch records |
+| `review/` | the crossing-corner configuration |
 
 The packages the project uses are all installed by name from the machine's
 registries; none was replaced by another.
