@@ -133,7 +133,9 @@ The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
 `signoff run signoff/outpost_rail.toml` took 1506 s of it, and the three
 slowest benches were trim (60 samples, about 5200 CPU-seconds, 87 s a sample),
 loop (172 runs, about 3300 CPU-seconds) and startup (20 runs, about
-1300 CPU-seconds). `signoff/ldo_core.toml` took under 30 s. The lock check
+1300 CPU-seconds). `signoff/ldo_core.toml` took under 30 s. A second
+clean-clone run, of commit 70fe531 (documents, the crossing configuration and
+one test merged with another), took 28 min 30 s and gave the same figures. The lock check
 compared 2 of 2 locked files and passed. The verdict of the regulator's
 configuration is SIGNOFF OPEN: every binding row is met except
 model_agreement, whose model is not built yet and which stands in
