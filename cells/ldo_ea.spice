@@ -1,4 +1,4 @@
-* ldo_ea: error amplifier with bias, enable and compensation
+* ldo_ea: error amplifier with bias and enable
 .subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF ENR ENB
 
 * enable regeneration: the first inverter switches near VIN/2, so a pin high from 0.7 x VIN and

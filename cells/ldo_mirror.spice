@@ -20,9 +20,9 @@ XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XM4 GATE PD VIN VIN sg13_hv_pmos w=30u l=1u ng=6
 
 * lag network on the amplifier output: XCC in series with XMRC, a PMOS at zero Vds whose gate
-* is PD, so its conductance follows the load (about 4 MOhm at 0.1 mA, 0.7 MOhm at 50 mA)
+* is PD, so its conductance follows the load (about 5 MOhm at 0.1 mA, 0.7 MOhm at 50 mA)
 * No DC current flows in it, so it adds no offset and no load-dependent current to ea_out.
-* 5 pF puts the zero below the light-load crossover; 1u/12u sets the heavy-load gain near 55
+* 5 pF puts the zero below the light-load crossover; 1u/12u sets the heavy-load gain near 52
 XCC COMP NC cap_cmim w=58u l=58u
 XMRC NC PD VIN VIN sg13_hv_pmos w=1u l=12u ng=1
 
