@@ -182,9 +182,11 @@ iterations. A step on which a range or trim pin falls does not converge from
 the point before (the pin's first inverter switches steeply), and ngspice then
 solves it afresh, so the 32 trim-condition points follow the chains of codes
 on which pins only rise, and the grid changes code and range only at 3.3 V and
-5 mA. A sample took 49 to 82 s at the five corners, two at a time on a loaded
-machine (`signoff sim ... trim`, schematic), against 264 to 299 s for the old
-bench on the same netlist, with the same errors to 1e-5 %. The retries,
+5 mA. In single `signoff sim ... trim` runs, two samples at a time on a
+loaded machine, a sample took 60 to 80 s against 264 to 299 s for the old
+bench on the same frozen copy of the netlist, with the same errors to
+1e-5 %. In the CI run of d3aae92 (core extracted) the 60 samples averaged
+87 s. The retries,
 restarts and the temperature sweep are gone; every node of every point is
 still read and checked against the supply.
 
@@ -254,11 +256,12 @@ EN, RANGE and T3 at 0.7 x VIN, VIN 3.6 V and 50 mA, VOUT was 0 V at ss_cold, tt
 and ff_hot.
 
 Fix: every pin passes three inverters on VIN. The first switches near VIN/2,
-and its 20 um long devices hold the crowbar current near 0.1 uA a pin at tt
-with the pin at 0.7 or 0.3 x VIN; the other two give full swings. The row
-pin_levels judges the output with every pin at those levels (0.65 % worst,
-schematic, every corner), and pin_shift the change from rail levels
-(0.0004 % worst).
+and its 20 um long devices hold the crowbar current near 0.1 uA a pin with
+the pin at 0.7 or 0.3 x VIN (0.7 uA for all six at tt, 1.8 V range, 0.1 mA);
+the other two give full swings. The row pin_levels judges the output with
+every pin at those levels (0.65 % worst over the corners), and pin_shift the
+change from rail levels (0.0004 % worst). Figures from the CI run of d3aae92,
+core extracted.
 
 Disabled output floated at 0.44 V
 ---------------------------------
@@ -270,7 +273,7 @@ hid the leakage.
 
 Fix: XMDIS (1u/2u NMOS in ldo_pass) pulls VOUT to GND while EN is low. The row
 shutdown reads VOUT with EN at 0 V and at 0.3 x VIN and no load: 5.2 mV at
-ff_hot, schematic. The supply current with EN low is read from VIN alone.
+ff_hot (CI run of d3aae92, core extracted). The supply current with EN low is read from VIN alone.
 
 The 50 mA sink of the dropout sweep broke its operating point
 --------------------------------------------------------------

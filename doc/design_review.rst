@@ -148,7 +148,7 @@ their own runs.
    * - D3
      - The first pin inverters' crowbar current at 0.7 or 0.3 x VIN (4 um long) would add about 5 uA a pin to the ground current.
      - minor
-     - 20 um long first stages: 0.8 uA for all six pins at tt.
+     - 20 um long first stages: 0.7 uA for all six pins at tt, 1.8 V range, 0.1 mA (CI run of d3aae92, core extracted).
      - pin_levels bench prints ignd_pins_ua; shutdown prints ioff_low_pin_ua
    * - D4
      - A pin_levels limit of 3 % cannot see a tree switch left half on.

@@ -9,17 +9,18 @@ A 4-bit code (T3..T0) trims the output in 0.5 % steps from -4 % to +3.5 %.
 Its gate buffer is biased adaptively. A sense PMOS beside the pass device
 carries Io/1000, and a mirror stage returns 1.5 x (Isense + 2 uA) as the
 pull-up current of a PMOS source follower on the pass gate, so the ground
-current is Iq = K_I x Io + Iq,base with K_I of about 1/277. The buffer burns
-little while the domain sleeps and pulls the gate down through its own channel
-when the load steps up.
+current is Iq = K_I x Io + Iq,base with K_I of about 1/277 (CI run of
+d3aae92, core extracted). The buffer burns little while the domain sleeps and
+pulls the gate down through its own channel when the load steps up.
 
 The loop is compensated by the output capacitor and a lag network on the
 error amplifier's output: a 5 pF cap_cmim in series with a PMOS at zero Vds
 (XMRC) whose gate is the mirror stage's diode node, so its resistance falls
-from 5 MOhm at 0.1 mA to 0.7 MOhm at 50 mA and the amplifier's mid-band gain
-falls with the load. No DC current flows in the network, so it adds no offset,
-and the amplifier carries no load-dependent current. The amplifier's own DC
-gain is about 340. doc/loop_hand_calculation.rst gives the numbers.
+from 5 MOhm at 0.1 mA to 0.7 MOhm at 50 mA (tt, schematic operating point)
+and the amplifier's mid-band gain falls with the load. No DC current flows in
+the network, so it adds no offset, and the amplifier carries no
+load-dependent current. The amplifier's own DC gain is about 340 (same
+source). doc/loop_hand_calculation.rst gives the numbers.
 
 The static pins EN, RANGE and T3..T0 are regenerated on VIN by three
 inverters each, so CMOS levels referred to VIN work (high from 0.7 x VIN, low
@@ -163,7 +164,7 @@ The static pins take CMOS levels referred to VIN:
 | T3..T0 | 0 to 0.3 x VIN | 0.7 x VIN to VIN | trim code; 8 is 0 %, 0 is -4 %, 15 is +3.5 % |
 
 A pin between the rails draws a crowbar current of about 0.1 uA in its
-first inverter (0.8 uA for all six at tt). EN low turns every bias off, holds
+first inverter (0.7 uA for all six at tt in the same CI run). EN low turns every bias off, holds
 GATE and ea_out at VIN and pulls VOUT to GND through XMDIS.
 
 ldo_ea's ENR and ENB are its regenerated enable and its complement; ENR
