@@ -4,7 +4,7 @@ CONFIG := signoff/outpost_rail.toml
 BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup pin_levels shutdown
 SIM := build/signoff/outpost_rail.sim
 
-.PHONY: all netlists layout layout-png check-netlists test results signoff ci crossings mismatch-corners clean
+.PHONY: all netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners curves clean
 
 all: netlists layout
 
@@ -33,6 +33,13 @@ check-netlists: netlists
 test:
 	python3 -m pytest -q tests
 
+# real-number model: lint, then its self-checking testbench in Icarus
+model:
+	verilator --lint-only -Wall --top-module outpost_rail model/outpost_rail.sv
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/tb_outpost_rail.vvp model/outpost_rail.sv model/tb_outpost_rail.sv
+	cd build/model && vvp -n tb_outpost_rail.vvp
+
 # every bench at the typical corner, then the results table
 results:
 	@for bench in $(BENCHES); do \
@@ -59,7 +66,22 @@ crossings: build/gds/ldo_core.gds
 mismatch-corners: build/gds/ldo_core.gds
 	signoff sim $(CONFIG) loop --corner ss_cold,ff_cold --samples 12 --out build/signoff/mismatch_corners
 
-ci: check-netlists test build/gds/ldo_core.gds
+# datasheet curves on the extracted core, outside CI; PNGs and figures.csv in doc/curves/
+CURVES := doc/curves/curves.toml
+CURVE_SIM := signoff sim $(CURVES) -j 3
+curves: build/gds/ldo_core.gds
+	$(CURVE_SIM) curve_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_load
+	$(CURVE_SIM) curve_loop --corner tt --at range=0 --at iload=1e-3,5e-2 --at esr=0.01,0.3 --out build/curves/curve_loop
+	$(CURVE_SIM) curve_psrr --corner tt --at range=0,1 --at vdd=2.7,3.6 --out build/curves/curve_psrr
+	$(CURVE_SIM) curve_loadstep --corner tt --at range=0,1 --at esr=0.01,0.3 --out build/curves/curve_loadstep
+	$(CURVE_SIM) curve_startup --corner tt --at range=0,1 --at iload=1e-4,5e-2 --out build/curves/curve_startup
+	$(CURVE_SIM) curve_inrush --corner tt,ff_cold --at vdd=3.6 --at range=0,1 --at iload=1e-4,5e-2 --out build/curves/curve_inrush
+	$(CURVE_SIM) curve_noise --corner tt --at range=0,1 --out build/curves/curve_noise
+	$(CURVE_SIM) curve_short --corner tt,ff_cold,ff_hot --at vdd=3.6 --at range=0,1 --out build/curves/curve_short
+	signoff sim $(CONFIG) model --corner tt --out build/curves/model
+	python3 doc/curves/plot_curves.py
+
+ci: check-netlists test model build/gds/ldo_core.gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/ldo_core.toml

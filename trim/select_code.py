@@ -13,6 +13,10 @@ NEUTRAL_CODE = 8
 STEP = 0.005
 COLUMNS = ("range", "code", "vout_v")
 
+# A reading further than this from nominal is no die in trim range but a table in another
+# unit or a broken part, so the table is refused.
+PLAUSIBLE_PCT = 10.0
+
 # Two worst-case errors closer than this are a tie, so that a table printed
 # with fewer digits does not decide by rounding noise.
 TIE_PCT = 1e-6
@@ -88,6 +92,8 @@ def read_table(path):
         cells = {column: (row.get(column) or "").strip() for column in COLUMNS}
         if not any(cells.values()):
             continue
+        if row.get(None):
+            raise TableError(f"{where}: more cells than the header has columns (a decimal comma?)")
         output_range = _integer(cells["range"], "range", VNOM, where)
         code = _integer(cells["code"], "code", CODES, where)
         try:
@@ -96,6 +102,9 @@ def read_table(path):
             raise TableError(f"{where}: vout_v {cells['vout_v']!r} is not a number") from None
         if not math.isfinite(vout):
             raise TableError(f"{where}: vout_v is {cells['vout_v']}")
+        if abs(error_pct(output_range, vout)) > PLAUSIBLE_PCT:
+            raise TableError(f"{where}: vout_v {vout:g} V is more than {PLAUSIBLE_PCT:g} % from "
+                             f"{VNOM[output_range]:g} V (is the table in volts?)")
         if (output_range, code) in table:
             raise TableError(f"{where}: range {output_range} code {code} appears twice")
         table[output_range, code] = vout

@@ -1,0 +1,593 @@
+#!/usr/bin/env python3
+"""Model parameter extraction and the model's load-step comparison."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "outpost_rail.spice"
+FIXTURE = ROOT / "benches" / "fixture.inc"
+MODEL = ROOT / "model" / "outpost_rail.sv"
+STEP_BENCH = ROOT / "model" / "tb_step.sv"
+
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_RANGE")
+
+# operating points of the in-circuit runs, in A of load
+LOADS = (1e-4, 1e-3, 5e-3, 2e-2, 5e-2)
+
+# the load step of benches/loadstep.sp, with the 300 mOhm of the model_agreement row
+STEP_START = 5e-6
+STEP_EDGE = 200e-9
+STEP_BASE = 1e-3
+STEP_SIZE = 49e-3
+STEP_ESR = 0.3
+STEP_END = 20e-6
+
+VREF = 0.6
+BOLTZMANN_Q = 8.617333e-5
+
+FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|interrupted due to error|singular matrix", re.I | re.M)
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- decks
+
+DECK_HEAD = """\
+.include "{header}"
+.include "{netlist}"
+.include "{top}"
+.param range={range}
+.param esr={esr}
+.include "{fixture}"
+VEN en0 0 {{vdd}}
+REN en0 en 1k
+"""
+
+BLOCKS_DECK = DECK_HEAD + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+VPRB x y 0 AC 1
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
+.control
+save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) i(vamm)
+{points}
+.endc
+.end
+"""
+
+BLOCKS_POINT = """\
+alter rload = {rload}
+op
+print v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(y) i(vamm)
+ac dec 10 100 10meg
+wrdata blocks_ac_{index}.txt v(y) v(xdut.xcore.eaout) v(xdut.gate)
+"""
+
+# the amplifier's output against its input down to the output's floor, loop open, the divider side
+# left to the divider
+FLOOR_DECK = DECK_HEAD + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+VFLOOR y 0 {vref}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
+.control
+save y v(xdut.xcore.eaout) v(xdut.gate)
+dc vfloor {vref} {low} -0.5m
+wrdata floor.txt v(xdut.xcore.eaout) v(xdut.gate)
+.endc
+.end
+"""
+
+PASS_DECK = """\
+.include "{header}"
+.include "{netlist}"
+VIN vin 0 {{vdd}}
+VGATE gate 0 {vgate}
+VOUT vout 0 {vout}
+VSENSE sense 0 {vsense}
+VOFF off 0 0
+XP vin 0 gate vout sense off ldo_pass
+.control
+save i(vout) i(vsense)
+dc vgate {gate_low} {gate_high} 10m
+let ipass = i(vout)
+let isense = i(vsense)
+wrdata pass_gate.txt ipass isense
+dc vout 0 {vout} 10m
+let idrain = i(vout)
+wrdata pass_drain.txt idrain
+.endc
+.end
+"""
+
+DIVIDER_DECK = """\
+.include "{header}"
+.include "{netlist}"
+VIN vin 0 {{vdd}}
+VOUT vout 0 DC {vnom} AC 1
+VRANGE rng 0 {vrange}
+VT3 t3 0 {{vdd}}
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
+XDIV vout 0 vfb A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 ldo_divider
+XMUX vin 0 vfb rng t3 t2 t1 t0 A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 ldo_mux
+.control
+op
+print v(vfb) i(vout)
+ac dec 10 1k 30meg
+wrdata {name}_ac.txt v(vfb)
+.endc
+.end
+"""
+
+OFF_DECK = DECK_HEAD.replace("VEN en0 0 {{vdd}}", "VEN en0 0 0") + """\
+VOUT vout 0 {vnom}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
+.control
+op
+print i(vamm) i(vout)
+.endc
+.end
+"""
+
+STEP_DECK = DECK_HEAD + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
+ISTEP vout 0 DC 0 PWL(0 0 {start} 0 {edge_end} {size})
+.control
+save v(vout)
+tran 20n {end} 0 20n
+wrdata step.txt v(vout)
+.endc
+.end
+"""
+
+
+def run_spice(folder, name, text):
+    """Run one deck in batch mode and return its log, or raise on any failure."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* Outpost-Rail model extraction: {name}\n{text}")
+    log = folder / f"{name}.log"
+    print(f"model: running {name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = "\n".join(line for line in (done.stdout + done.stderr).splitlines() if not line.startswith("OSDI(debug)"))
+    log.write_text(output)
+    problem = FAILED.search(output)
+    if done.returncode != 0 or problem:
+        reason = problem[0].strip() if problem else f"exit code {done.returncode}"
+        raise ExtractionError(f"{name} failed: {reason}; see {log}")
+    return output
+
+
+def printed(log, name, count=None):
+    """Every value that a deck printed as 'name = number'."""
+    pattern = re.compile(r"^\s*" + re.escape(name) + r"\s*=\s*(\S+)\s*$", re.M)
+    values = []
+    for text in pattern.findall(log):
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise ExtractionError(f"{name} printed as {text!r}") from None
+    if count is not None and len(values) != count:
+        raise ExtractionError(f"{name} printed {len(values)} times, expected {count}")
+    if not values:
+        raise ExtractionError(f"{name} was not printed")
+    return values
+
+
+def read_columns(path, columns):
+    """Columns of a wrdata file, as arrays: the first is the sweep, then pairs (real, imaginary) or values."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != columns:
+        raise ExtractionError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)):
+        raise ExtractionError(f"{path} holds a value that is not a finite number")
+    return data
+
+
+# ---------------------------------------------------------------- fits
+
+def ekv(x):
+    """EKV interpolation from weak to strong inversion, ln(1 + e^(x/2))^2."""
+    return np.logaddexp(0.0, np.asarray(x, dtype=float) / 2) ** 2
+
+
+def fit_pass(vsg, current, phi_t):
+    """Fit I = IS ekv((Vsg - VT)/(N phi_t)) in saturation; returns (IS, VT, N).
+
+    Points under 1 uA or over 0.2 A are left out. The fit is least squares on ln(I)."""
+    vsg, current = np.asarray(vsg, float), np.asarray(current, float)
+    used = (current > 1e-6) & (current < 0.2)
+    if used.sum() < 8:
+        raise ExtractionError(f"pass device sweep holds {used.sum()} usable points")
+    vsg, log_current = vsg[used], np.log(current[used])
+    best = None
+    for slope in np.arange(1.0, 2.5, 0.01):
+        for threshold in np.arange(0.0, 1.2, 0.002):
+            shape = np.log(ekv((vsg - threshold) / (slope * phi_t)))
+            log_scale = np.mean(log_current - shape)
+            error = np.sum((log_current - shape - log_scale) ** 2)
+            if best is None or error < best[0]:
+                best = (error, math.exp(log_scale), threshold, slope)
+    return best[1], best[2], best[3]
+
+
+def fit_lambda(vsd, current, vsd_low):
+    """Slope of the saturated current against Vsd, as a fraction of the current per volt, above vsd_low."""
+    vsd, current = np.asarray(vsd, float), np.asarray(current, float)
+    used = vsd >= vsd_low
+    if used.sum() < 3:
+        raise ExtractionError("too few saturated points for the output conductance")
+    slope, intercept = np.polyfit(vsd[used], current[used], 1)
+    if intercept <= 0:
+        raise ExtractionError("the saturated current extrapolates to a negative value")
+    return slope / intercept
+
+
+def fit_amplifier(freq, gain):
+    """Fit A(s) = 1/(1/A0 + s TAU_O + s TAU_C/(1 + s TAU_Z)) to one load's transfer.
+
+    Returns (A0, TAU_O, TAU_C, AC) with AC = TAU_Z/TAU_C, the mid-band gain. For each TAU_Z on a
+    grid, 1/A is linear in 1/A0, TAU_O and TAU_C; the TAU_Z with the least relative error is kept."""
+    s = 2j * math.pi * np.asarray(freq, float)
+    inverse = 1 / np.asarray(gain, complex)
+    weights = 1 / np.abs(inverse)
+    best = None
+    for tau_z in np.geomspace(1e-7, 1e-2, 1000):
+        columns = np.stack([np.ones_like(s), s, s / (1 + s * tau_z)], axis=1) * weights[:, None]
+        matrix = np.concatenate([columns.real, columns.imag])
+        target = np.concatenate([(inverse * weights).real, (inverse * weights).imag])
+        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        if np.any(solution <= 0):
+            continue
+        error = np.sum((matrix @ solution - target) ** 2)
+        if best is None or error < best[0]:
+            best = (error, solution, tau_z)
+    if best is None:
+        raise ExtractionError("no amplifier fit with positive parameters")
+    (inverse_gain, tau_o, tau_c), tau_z = best[1], best[2]
+    return 1 / inverse_gain, tau_o, tau_c, tau_z / tau_c
+
+
+def fit_pole(freq, gain):
+    """Fit B(s) = B0/(1 + s/WB) to the buffer's transfer; returns (B0, WB) with WB in rad/s.
+
+    1/B = 1/B0 + s/(B0 WB) is linear in its two unknowns."""
+    s = 2j * math.pi * np.asarray(freq, float)
+    inverse = 1 / np.asarray(gain, complex)
+    columns = np.stack([np.ones_like(s), s], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([inverse.real, inverse.imag])
+    (a, b), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if a <= 0 or b <= 0:
+        raise ExtractionError(f"buffer fit gives a non-physical pole (1/B0 = {a:g}, 1/(B0 WB) = {b:g})")
+    return 1 / a, a / b
+
+
+def channel(vsg, threshold, slope, phi_t):
+    """Zero-Vds conductance shape and saturation knee of a MOS channel, EKV; returns (shape, knee in V)."""
+    half = (np.asarray(vsg, float) - threshold) / (slope * phi_t) / 2
+    level = np.logaddexp(0.0, half)
+    share = 1 / (1 + np.exp(-half))
+    return level * share, phi_t * level / share
+
+
+def fit_channel(vsg, conductance, slope, phi_t):
+    """Fit G = G_LAG shape(Vsg - VT) to the lag network's conductance against its gate's Vsg; returns (G_LAG, VT)."""
+    vsg, conductance = np.asarray(vsg, float), np.asarray(conductance, float)
+    if np.any(conductance <= 0):
+        raise ExtractionError("the lag network's conductance is not positive")
+    best = None
+    for threshold in np.arange(0.0, 1.5, 0.001):
+        shape = np.log(channel(vsg, threshold, slope, phi_t)[0])
+        log_scale = np.mean(np.log(conductance) - shape)
+        error = np.sum((log_scale + shape - np.log(conductance)) ** 2)
+        if best is None or error < best[0]:
+            best = (error, math.exp(log_scale), threshold)
+    return best[1], best[2]
+
+
+def fit_follower(load, shift, slope, phi_t):
+    """Fit a PMOS's Vsg = VT + N phi_t ekv_inverse((load + IB)/IS) against the load; returns (IS, IB, VT).
+
+    The follower and the mirror stage's diode carry copies of (load/N_sense + base), so their current
+    is taken in load units. The subthreshold slope is the pass device's, the same device type."""
+    load, shift = np.asarray(load, float), np.asarray(shift, float)
+    best = None
+    for offset in np.geomspace(1e-5, 2e-2, 200):
+        for scale in np.geomspace(1e-5, 10, 300):
+            root = np.sqrt((load + offset) / scale)
+            inverse = 2 * np.log(np.expm1(np.minimum(root, 50)))
+            threshold = np.mean(shift - slope * phi_t * inverse)
+            error = np.sum((threshold + slope * phi_t * inverse - shift) ** 2)
+            if best is None or error < best[0]:
+                best = (error, scale, offset, threshold)
+    return best[1], best[2], best[3]
+
+
+def fit_divider(freq, ratio):
+    """Fit the divider's normalised transfer with two real pole-zero pairs; returns (TZ1, TP1, TZ2, TP2) in s.
+
+    H(s)/H(0) = (1 + s TZ1)(1 + s TZ2)/((1 + s TP1)(1 + s TP2)). The rppd string is distributed, so one
+    pair (Cff against the capacitance at VFB) misses its rise above 1 MHz. Solved by iterated linear
+    least squares on H (1 + a1 s + a2 s^2) = b0 + b1 s + b2 s^2."""
+    scale = 1e-7
+    s = 2j * math.pi * np.asarray(freq, float) * scale
+    ratio = np.asarray(ratio, complex)
+    weights = np.ones(s.size)
+    for _ in range(8):
+        columns = np.stack([-ratio * s, -ratio * s ** 2, np.ones_like(s), s, s ** 2], axis=1) * weights[:, None]
+        target = ratio * weights
+        matrix = np.concatenate([columns.real, columns.imag])
+        (a1, a2, b0, b1, b2), *_ = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)
+        weights = 1 / np.abs(1 + a1 * s + a2 * s ** 2)
+    poles, zeros = np.roots([a2, a1, 1]), np.roots([b2, b1, b0])
+    if np.any(np.abs(poles.imag) > 1e-9 * np.abs(poles)) or np.any(np.abs(zeros.imag) > 1e-9 * np.abs(zeros)):
+        raise ExtractionError(f"divider fit gives complex poles {poles / scale} or zeros {zeros / scale}")
+    poles, zeros = np.sort(-poles.real / scale), np.sort(-zeros.real / scale)
+    if np.any(poles <= 0) or np.any(zeros <= 0):
+        raise ExtractionError(f"divider fit gives a pole or zero in the right half-plane: {poles}, {zeros}")
+    return 1 / zeros[0], 1 / poles[0], 1 / zeros[1], 1 / poles[1]
+
+
+def soft_floor(linear, floor, knee):
+    """The amplifier's output against its linear value: a softplus onto the floor."""
+    return floor + knee * np.logaddexp(0.0, (np.asarray(linear, float) - floor) / knee)
+
+
+def fit_floor(linear, output):
+    """Fit output = soft_floor(linear, FLOOR, KNEE) on the bend; returns (FLOOR, KNEE).
+
+    Points with the output under 1.5 V and the linear output above -1 V are used. Further down the
+    output stage creeps towards GND, which the model leaves out."""
+    linear, output = np.asarray(linear, float), np.asarray(output, float)
+    used = (output < 1.5) & (linear > -1.0)
+    if used.sum() < 5:
+        raise ExtractionError(f"the amplifier's floor sweep holds {used.sum()} points near its floor")
+    best = None
+    for floor in np.arange(-0.2, 0.6, 0.002):
+        for knee in np.geomspace(0.005, 0.5, 120):
+            error = np.sum((soft_floor(linear[used], floor, knee) - output[used]) ** 2)
+            if best is None or error < best[0]:
+                best = (error, floor, knee)
+    return best[1], best[2]
+
+
+def undershoot(time, vout, start):
+    """Drop of VOUT below its value at the step's start, from the start on, as a non-negative number."""
+    time, vout = np.asarray(time, float), np.asarray(vout, float)
+    if time.size < 3 or time[-1] <= start or time[0] > start:
+        raise ExtractionError("the step's record does not span its start")
+    before = np.interp(start, time, vout)
+    return max(0.0, before - vout[time >= start].min())
+
+
+def agreement_pct(model_mv, transistor_mv):
+    if transistor_mv <= 0:
+        raise ExtractionError(f"the transistors' undershoot is {transistor_mv:g} mV")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+# ---------------------------------------------------------------- runs
+
+def extract(folder, header, netlist, vdd, temp, output_range):
+    """Run the block decks in folder and return the model's parameters as a dict."""
+    vnom = VREF * (2 + output_range)
+    phi_t = BOLTZMANN_Q * (temp + 273.15)
+    head = dict(header=header, netlist=netlist, top=TOP, fixture=FIXTURE, range=output_range, esr=STEP_ESR)
+    params = {"VIN_EXTRACT": vdd, "TEMP_C": temp, "PHI_T": phi_t, "RANGE_EXTRACT": output_range}
+
+    # Operating points and block transfers in the regulator, loop opened at VFB
+    points = "".join(BLOCKS_POINT.format(rload=f"{vnom / load:.6g}", index=index) for index, load in enumerate(LOADS))
+    log = run_spice(folder, "blocks", BLOCKS_DECK.format(**head, rload=f"{vnom / LOADS[0]:.6g}", points=points))
+    count = len(LOADS)
+    vout = np.array(printed(log, "v(vout)", count))
+    gate = np.array(printed(log, "v(xdut.gate)", count))
+    ea_out = np.array(printed(log, "v(xdut.xcore.eaout)", count))
+    diode = vdd - np.array(printed(log, "v(xdut.xcore.xmir_pd)", count))
+    vfb = np.array(printed(log, "v(y)", count))
+    supply = np.array(printed(log, "i(vamm)", count))
+    load_current = vout / (vnom / np.array(LOADS))
+
+    # Divider and mux in both ranges: DC ratio, and in this range the string's resistance and its transfer
+    for other in (0, 1):
+        other_nom = VREF * (2 + other)
+        log = run_spice(folder, f"divider_{other}", DIVIDER_DECK.format(header=header, netlist=netlist,
+                                                                      vnom=other_nom, vrange=other * vdd,
+                                                                      name=f"divider_{other}"))
+        beta = printed(log, "v(vfb)", 1)[0] / other_nom
+        string_current = -printed(log, "i(vout)", 1)[0]
+        if not 0 < beta < 1 or string_current <= 0:
+            raise ExtractionError(f"divider in range {other} gives ratio {beta:g} and current {string_current:g} A")
+        params[f"BETA_{other}"] = beta
+        if other == output_range:
+            resistance = other_nom / string_current
+            data = read_columns(folder / f"divider_{other}_ac.txt", 3)
+            band = data[:, 0] <= 3e7
+            zero_1, pole_1, zero_2, pole_2 = fit_divider(data[band, 0], data[band, 1] + 1j * data[band, 2])
+            params.update(R_DIV=resistance, DIV_TZ1=zero_1, DIV_TP1=pole_1, DIV_TZ2=zero_2, DIV_TP2=pole_2)
+
+    # Pass device alone: saturation sweep at the nominal output, then the drain sweep at the full load's gate;
+    # SENSE sits near its level at the full load
+    sense = 1.0
+    log = run_spice(folder, "pass", PASS_DECK.format(header=header, netlist=netlist, vgate=gate[-1], vout=vnom,
+                                                    vsense=sense, gate_low=vdd - 1.6, gate_high=vdd - 0.3))
+    data = read_columns(folder / "pass_gate.txt", 4)
+    vsg, i_pass, i_sense = vdd - data[:, 0], data[:, 1], data[:, 3]
+    is_p, vt_p, n_p = fit_pass(vsg, i_pass, phi_t)
+    data = read_columns(folder / "pass_drain.txt", 2)
+    vsd = vdd - data[:, 0]
+    lam = fit_lambda(vsd, data[:, 1], 1.0)
+    full = np.argmin(np.abs(i_pass - 5e-2))
+    sense_ratio = i_pass[full] / i_sense[full]
+    # The sweep's currents hold the output conductance at its Vsd, which the model applies on its own
+    is_p /= 1 + lam * (vdd - vnom)
+    params.update(IS_P=is_p, VT_P=vt_p, N_P=n_p, LAMBDA_P=lam, SENSE_RATIO=sense_ratio)
+
+    # Pass current at each operating point: what the load and the divider draw
+    pass_current = load_current + vout / resistance
+
+    # Amplifier: static gain and offset from the operating points, dynamics from each load's transfer up
+    # to 3 MHz, the band of a 200 ns edge; above it the follower's pole loads ea_out
+    static_gain, level = np.polyfit(vfb - VREF, ea_out, 1)
+    fits = []
+    for index in range(count):
+        data = read_columns(folder / f"blocks_ac_{index}.txt", 9)
+        freq = data[:, 0]
+        vy, vea, vg = (data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8])
+        band = freq <= 3e6
+        fits.append((fit_amplifier(freq[band], (vea / vy)[band]), fit_pole(freq, vg / vea)))
+    tau_o = float(np.median([fit[0][1] for fit in fits]))
+    tau_c = float(np.median([fit[0][2] for fit in fits]))
+    mid_gain = np.array([fit[0][3] for fit in fits])
+    params.update(A0=static_gain, EA_HEADROOM=vdd - level, TAU_O=tau_o, TAU_C=tau_c)
+
+    # Lag network: the mirror stage's diode against the load, then XMRC's channel against that diode's Vsg
+    is_d, ib_d, vt_d = fit_follower(pass_current, diode, n_p, phi_t)
+    g_lag, vt_lag = fit_channel(diode, 1 / mid_gain, n_p, phi_t)
+    params.update(IS_D=is_d, IB_D=ib_d, VT_D=vt_d, G_LAG=g_lag, VT_LAG=vt_lag)
+
+    # Follower: its shift against the load, then its gate capacitance (in load units) from the buffer pole
+    shift = gate - ea_out
+    is_f, ib_f, vt_f = fit_follower(pass_current, shift, n_p, phi_t)
+    x_pass = (vdd - gate - vt_p) / (n_p * phi_t)
+    gm_pass = is_p * (1 + lam * (vdd - vout)) * np.sqrt(ekv(x_pass)) / (1 + np.exp(-x_pass / 2)) / (n_p * phi_t)
+    x_follower = (shift - vt_f) / (n_p * phi_t)
+    gm_follower = is_f * np.sqrt(ekv(x_follower)) / (1 + np.exp(-x_follower / 2)) / (n_p * phi_t)
+    pole = np.array([fit[1][1] for fit in fits])
+    cg_eq = float(np.median((gm_pass + gm_follower) / pole))
+    params.update(IS_F=is_f, IB_F=ib_f, VT_F=vt_f, CG_EQ=cg_eq)
+
+    # Amplifier output's floor: the transfer against the linear one, then the follower's current at the
+    # lowest point, which is the mirror stage's clamp
+    run_spice(folder, "floor", FLOOR_DECK.format(**head, rload=f"{vnom / LOADS[-1]:.6g}", vref=VREF, low=VREF - 0.1))
+    data = read_columns(folder / "floor.txt", 4)
+    linear = vdd - params["EA_HEADROOM"] + static_gain * (data[:, 0] - VREF)
+    floor, knee = fit_floor(linear, data[:, 1])
+    x_floor = (data[-1, 3] - data[-1, 1] - vt_f) / (n_p * phi_t)
+    params.update(VEA_FLOOR=floor, VEA_KNEE=knee, IP_CLAMP=float(is_f * ekv(x_floor) - ib_f))
+
+    # Ground current against load, and with EN low
+    ground = supply - load_current - vout / resistance
+    k_i, iq_base = np.polyfit(pass_current, ground, 1)
+    log = run_spice(folder, "off", OFF_DECK.format(**head, vnom=vnom))
+    params.update(K_I=k_i, IQ_BASE=iq_base, IQ_OFF=printed(log, "i(vamm)", 1)[0])
+    params["G_DIS"] = -printed(log, "i(vout)", 1)[0] / vnom - 1 / resistance
+
+    # Diagnostics for the run's log
+    for index, load in enumerate(LOADS):
+        (a0, _, _, ac), (b0, wb) = fits[index]
+        print(f"model: {load * 1e3:6.2f} mA  A0 {a0:6.1f}  AC {ac:6.1f}  B0 {b0:.3f}  buffer pole "
+              f"{wb / 2 / math.pi / 1e6:6.2f} MHz  gm_p {gm_pass[index] * 1e3:7.2f} mS  shift {shift[index]:.4f} V",
+              flush=True)
+    return params
+
+
+SV_NAMES = ("PHI_T", "BETA_0", "BETA_1", "R_DIV", "DIV_TZ1", "DIV_TP1", "DIV_TZ2", "DIV_TP2",
+            "IS_P", "VT_P", "N_P", "LAMBDA_P", "A0", "EA_HEADROOM", "TAU_O", "TAU_C",
+            "IS_D", "IB_D", "VT_D", "G_LAG", "VT_LAG", "IS_F", "IB_F", "VT_F", "CG_EQ",
+            "VEA_FLOOR", "VEA_KNEE", "IP_CLAMP", "K_I", "IQ_BASE", "IQ_OFF", "G_DIS")
+
+
+def write_parameters(folder, params, where):
+    """Write params.json and params.svh, the latter a list of parameter overrides for the model."""
+    for name in SV_NAMES:
+        if not math.isfinite(params.get(name, math.nan)):
+            raise ExtractionError(f"parameter {name} is missing or not finite")
+    (folder / "params.json").write_text(json.dumps(params, indent=1, default=float) + "\n")
+    lines = [f"// Outpost-Rail model parameters, {where}", "// Generated by model/extract.py; do not edit."]
+    lines += [f"  .{name}({params[name]:.9g})," for name in SV_NAMES]
+    lines[-1] = lines[-1].rstrip(",")
+    (folder / "params.svh").write_text("\n".join(lines) + "\n")
+
+
+def transistor_step(folder, header, netlist, output_range):
+    """The load step on the transistors; returns (time, VOUT)."""
+    vnom = VREF * (2 + output_range)
+    run_spice(folder, "step", STEP_DECK.format(header=header, netlist=netlist, top=TOP, fixture=FIXTURE,
+                                              range=output_range, esr=STEP_ESR, rload=f"{vnom / STEP_BASE:.6g}",
+                                              start=STEP_START, edge_end=STEP_START + STEP_EDGE, size=STEP_SIZE,
+                                              end=STEP_END))
+    data = read_columns(folder / "step.txt", 2)
+    return data[:, 0], data[:, 1]
+
+
+def model_step(folder, output_range, vdd):
+    """The same step on the model, in Icarus; returns (time, VOUT)."""
+    print("model: running the model's load step", flush=True)
+    binary = folder / "tb_step.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder), f"-Ptb_step.RANGE={output_range}",
+                       f"-Ptb_step.VIN={vdd}", f"-Ptb_step.ESR={STEP_ESR}", str(MODEL), str(STEP_BENCH)]
+    for command in (compile_command, ["vvp", "-n", str(binary)]):
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / "model.log").open("a").write(" ".join(command) + "\n" + done.stdout + done.stderr)
+        if done.returncode != 0 or re.search(r"error|fatal", done.stdout + done.stderr, re.I):
+            raise ExtractionError(f"{command[0]} failed; see {folder / 'model.log'}")
+    data = read_columns(folder / "model_step.txt", 2)
+    return data[:, 0], data[:, 1]
+
+
+def main():
+    try:
+        unset = [name for name in ENVIRONMENT if not os.environ.get(name)]
+        if unset:
+            raise ExtractionError(f"{', '.join(unset)} not set: signoff runs this bench")
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            temp = float(os.environ["SIGNOFF_TEMP"])
+            output_range = int(float(os.environ["SIGNOFF_RANGE"]))
+        except ValueError:
+            raise ExtractionError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_RANGE is not a number") from None
+        if output_range not in (0, 1):
+            raise ExtractionError(f"range {output_range} is neither 0 nor 1")
+        for path in (header, netlist, TOP, FIXTURE, MODEL, STEP_BENCH):
+            if not path.is_file():
+                raise ExtractionError(f"{path} does not exist")
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        print(f"model: corner {corner}, {vdd:g} V, {temp:g} C, range {output_range}", flush=True)
+
+        # Extract, write the parameters, then run both step responses
+        params = extract(folder, header, netlist, vdd, temp, output_range)
+        write_parameters(folder, params, f"corner {corner}, range {output_range}, extracted by signoff's model bench")
+        model_time, model_vout = model_step(folder, output_range, vdd)
+        spice_time, spice_vout = transistor_step(folder, header, netlist, output_range)
+        model_mv = 1e3 * undershoot(model_time, model_vout, STEP_START)
+        spice_mv = 1e3 * undershoot(spice_time, spice_vout, STEP_START)
+        print(f"model: undershoot {model_mv:.3f} mV in the model, {spice_mv:.3f} mV on the transistors", flush=True)
+        print(f"undershoot_model_mv = {model_mv:.5g}")
+        print(f"undershoot_transistor_mv = {spice_mv:.5g}")
+        print(f"undershoot_err_pct = {agreement_pct(model_mv, spice_mv):.5g}")
+        print(f"sense_ratio = {params['SENSE_RATIO']:.5g}")
+        print(f"k_i_ppm = {1e6 * params['K_I']:.5g}")
+    except ExtractionError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

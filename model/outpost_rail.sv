@@ -1,0 +1,211 @@
+// Outpost-Rail real-number model
+`timescale 1ns / 1ps
+
+// The defaults are the extraction at tt (3.3 V, 27 C) in the 1.2 V range, from the model bench
+// on the cells of this release; an instance for another corner takes the params.svh that the
+// bench writes into its run folder.
+module outpost_rail #(
+    // time step of the state update, in ns
+    parameter int DT_NS = 1,
+
+    // off-chip output capacitor
+    parameter real C_OUT = 1e-6,
+    parameter real ESR = 0.01,
+
+    // thermal voltage at the extraction's temperature
+    parameter real PHI_T = 0.0258649,
+
+    // divider and mux: ratio at code 8 in each range, string resistance, and the time constants of
+    // the transfer's two zeros and two poles (Cff and the distributed string)
+    parameter real BETA_0 = 0.499994,
+    parameter real BETA_1 = 0.333328,
+    parameter real R_DIV = 885048,
+    parameter real DIV_TZ1 = 1.59469e-07,
+    parameter real DIV_TP1 = 1.40261e-07,
+    parameter real DIV_TZ2 = 1.50169e-08,
+    parameter real DIV_TP2 = 9.90773e-09,
+
+    // pass device, EKV: specific current, threshold, slope factor, output conductance per A
+    parameter real IS_P = 0.000811092,
+    parameter real VT_P = 0.578,
+    parameter real N_P = 1.39,
+    parameter real LAMBDA_P = 0.0390709,
+
+    // error amplifier, normalised to its transconductance: DC gain, output level below VIN at
+    // zero input, output and lag-capacitor time constants
+    parameter real A0 = 369.909,
+    parameter real EA_HEADROOM = 0.77699,
+    parameter real TAU_O = 1.14657e-09,
+    parameter real TAU_C = 6.55439e-08,
+
+    // mirror-stage diode (its Vsg against the load, EKV in load-current units), and the lag
+    // network's channel XMRC on the same Vsg: conductance scale over the amplifier's gm, threshold
+    parameter real IS_D = 0.00161197,
+    parameter real IB_D = 0.00143368,
+    parameter real VT_D = 0.655888,
+    parameter real G_LAG = 0.00292874,
+    parameter real VT_LAG = 0.633,
+
+    // gate follower, in load-current units: specific current, pull-up base, threshold,
+    // pass-gate capacitance over the pull-up ratio
+    parameter real IS_F = 0.00370307,
+    parameter real IB_F = 0.00160774,
+    parameter real VT_F = 0.59677,
+    parameter real CG_EQ = 4.53647e-09,
+
+    // amplifier output's floor and the knee over which its output stage compresses onto it;
+    // sensed current where the mirror stage clamps it, in load units
+    parameter real VEA_FLOOR = 0.262,
+    parameter real VEA_KNEE = 0.119432,
+    parameter real IP_CLAMP = 0.0842865,
+
+    // ground current: base, share of the pass current, with EN low; output discharge
+    parameter real K_I = 0.00358937,
+    parameter real IQ_BASE = 3.62865e-05,
+    parameter real IQ_OFF = 1.16528e-06,
+    parameter real G_DIS = 0.000108659
+) (
+    input  real vin,
+    input  real vref,
+    input  logic en,
+    input  logic out_range,
+    input  logic [3:0] trim,
+    input  real iload,
+    output real vout,
+    output real ivin
+);
+
+  localparam real DT = DT_NS * 1e-9;
+  localparam real TRIM_STEP = 0.005;
+
+  // state
+  real vc;      // output capacitor
+  real vfb;     // divider tap
+  real w1, w2;  // the divider's two lag states
+  real ua;      // amplifier output before the output stage's floor
+  real vea;     // amplifier output
+  real q;       // lag capacitor, ea_out minus NC
+  real vg;      // pass gate
+  real ip;      // pass current
+
+  logic [5:0] pins_reported;
+
+  // step-local values
+  real beta, stage;
+  real vsg, vsd, xf, xr, gm_p, vsg_d, half, level, g_lag, knee, i_lag, xfol, i_fol, gm_fol, i_cap;
+
+  function automatic real ekv(input real x);
+    if (x > 60.0) ekv = (x / 2.0) ** 2;
+    else ekv = $ln(1.0 + $exp(x / 2.0)) ** 2;
+  endfunction
+
+  function automatic real sigmoid(input real x);
+    if (x < -60.0) sigmoid = 0.0;
+    else sigmoid = 1.0 / (1.0 + $exp(-x));
+  endfunction
+
+  // feedback ratio of the pins: each code step scales the output by TRIM_STEP
+  function automatic real ratio(input logic sel, input logic [3:0] code);
+    ratio = (sel ? BETA_1 : BETA_0) / (1.0 + TRIM_STEP * ($itor(code) - 8.0));
+  endfunction
+
+  function automatic real softplus(input real x);
+    if (x > 40.0) softplus = x;
+    else softplus = $ln(1.0 + $exp(x));
+  endfunction
+
+  function automatic real tanh(input real x);
+    if (x > 20.0) tanh = 1.0;
+    else if (x < -20.0) tanh = -1.0;
+    else tanh = ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
+  endfunction
+
+  function automatic real clamp(input real x, input real low, input real high);
+    clamp = x < low ? low : (x > high ? high : x);
+  endfunction
+
+  initial begin
+    vc = 0.0;
+    vout = 0.0;
+    vfb = 0.0;
+    w1 = 0.0;
+    w2 = 0.0;
+    ua = 0.0;
+    vea = 0.0;
+    q = 0.0;
+    vg = 0.0;
+    ip = 0.0;
+    ivin = 0.0;
+  end
+
+  always #(DT_NS) begin
+    // report an unknown pin once per change
+    if ((^{en, out_range, trim}) === 1'bx && {en, out_range, trim} !== pins_reported)
+      $error("outpost_rail: EN, RANGE or T3..T0 is unknown (%b %b %b)", en, out_range, trim);
+    pins_reported = {en, out_range, trim};
+
+    // disabled: gate and amplifier at VIN, lag capacitor empty, discharge on
+    if (en !== 1'b1) begin
+      ua = vin;
+      vea = vin;
+      q = 0.0;
+      vg = vin;
+    end
+
+    // pass device, forward minus reverse EKV
+    vsg = vin - vg;
+    vsd = vin - vout < 0.0 ? 0.0 : vin - vout;
+    xf = (vsg - VT_P) / (N_P * PHI_T);
+    xr = xf - vsd / PHI_T;
+    ip = IS_P * (ekv(xf) - ekv(xr)) * (1.0 + LAMBDA_P * vsd);
+    gm_p = IS_P * $sqrt(ekv(xf)) * sigmoid(xf / 2.0) / (N_P * PHI_T) * (1.0 + LAMBDA_P * vsd);
+
+    // divider tap: two lead-lag sections, (1 + s TZ)/(1 + s TP) = TZ/TP + (1 - TZ/TP)/(1 + s TP), implicit
+    beta = ratio(out_range, trim);
+    w1 = (w1 + DT / DIV_TP1 * (1.0 - DIV_TZ1 / DIV_TP1) * vout) / (1.0 + DT / DIV_TP1);
+    stage = DIV_TZ1 / DIV_TP1 * vout + w1;
+    w2 = (w2 + DT / DIV_TP2 * (1.0 - DIV_TZ2 / DIV_TP2) * stage) / (1.0 + DT / DIV_TP2);
+    vfb = beta * (DIV_TZ2 / DIV_TP2 * stage + w2);
+
+    if (en === 1'b1) begin
+      // lag channel: XMRC shares the diode's Vsg, conducts linearly near zero Vds and saturates
+      // beyond its knee
+      vsg_d = VT_D + 2.0 * N_P * PHI_T * $ln($exp($sqrt((ip + IB_D) / IS_D)) - 1.0);
+      half = (vsg_d - VT_LAG) / (2.0 * N_P * PHI_T);
+      level = half > 40.0 ? half : $ln(1.0 + $exp(half));
+      g_lag = G_LAG * level * sigmoid(half);
+      knee = PHI_T * level / sigmoid(half);
+      i_lag = g_lag * knee * tanh((vea - vin - q) / knee);
+
+      // amplifier: its linear output, implicit in its own conductances, then the output stage's
+      // compression onto its floor near GND
+      ua = ua + DT * ((vfb - vref) - (ua - (vin - EA_HEADROOM)) / A0 - i_lag)
+                / (TAU_O + DT * (1.0 / A0 + g_lag));
+      ua = clamp(ua, VEA_FLOOR - 1.0, vin);
+      vea = VEA_FLOOR + VEA_KNEE * softplus((ua - VEA_FLOOR) / VEA_KNEE);
+      vea = vea > vin ? vin : vea;
+      q = q + DT * i_lag / TAU_C;
+
+      // follower on the gate against the pull-up copy of the pass current; one Newton step
+      xfol = (vg - vea - VT_F) / (N_P * PHI_T);
+      i_fol = IS_F * ekv(xfol);
+      gm_fol = IS_F * $sqrt(ekv(xfol)) * sigmoid(xfol / 2.0) / (N_P * PHI_T);
+      vg = vg + DT * ((ip < IP_CLAMP ? ip : IP_CLAMP) + IB_F - i_fol) / (CG_EQ + DT * (gm_p + gm_fol));
+      vg = clamp(vg, 0.0, vin);
+      ivin = ip + IQ_BASE + K_I * ip;
+    end else begin
+      ivin = ip + IQ_OFF;
+    end
+
+    // output capacitor and its ESR; the output cannot be pulled below GND
+    i_cap = ip - iload - vout / R_DIV - (en === 1'b1 ? 0.0 : G_DIS * vout);
+    vc = vc + DT * i_cap / C_OUT;
+    if (vc < 0.0) begin
+      vc = 0.0;
+      i_cap = 0.0;
+    end
+    vout = vc + ESR * i_cap;
+    if (vout < 0.0) vout = 0.0;
+  end
+
+endmodule

@@ -1,0 +1,134 @@
+// Outpost-Rail model testbench
+`timescale 1ns / 1ps
+
+module tb_outpost_rail;
+  localparam int DT_NS = 10;
+  localparam real VNOM_0 = 1.2;
+  localparam real VNOM_1 = 1.8;
+  localparam real STEP = 0.005;
+
+  real vin, vref, iload, vout, ivin;
+  logic en, out_range;
+  logic [3:0] trim;
+  int checks, misses;
+  real reference, value, low, high;
+
+  outpost_rail #(.DT_NS(DT_NS)) dut (
+      .vin(vin), .vref(vref), .en(en), .out_range(out_range), .trim(trim), .iload(iload),
+      .vout(vout), .ivin(ivin)
+  );
+
+  task automatic check(input string what, input real got, input real low, input real high);
+    checks++;
+    if (got >= low && got <= high)
+      $display("pass  %-44s %12.6f in [%.6f, %.6f]", what, got, low, high);
+    else begin
+      misses++;
+      $display("MISS  %-44s %12.6f not in [%.6f, %.6f]", what, got, low, high);
+    end
+  endtask
+
+  task automatic settle(input real seconds);
+    #(seconds * 1e9);
+  endtask
+
+  function automatic real programmed(input logic sel, input logic [3:0] code);
+    programmed = (sel ? VNOM_1 : VNOM_0) * (1.0 + STEP * ($itor(code) - 8.0));
+  endfunction
+
+  initial begin
+    checks = 0;
+    misses = 0;
+    vin = 3.3;
+    vref = 0.6;
+    en = 1'b0;
+    out_range = 1'b0;
+    trim = 4'd8;
+    iload = 1e-3;
+
+    // disabled from power-up: nothing on the output, only the off current drawn
+    settle(20e-6);
+    check("EN low at power-up: VOUT (V)", vout, 0.0, 1e-3);
+    check("EN low at power-up: VIN current (uA)", ivin * 1e6, 0.0, 5.0);
+
+    // start-up: within 1 % in 200 us, no overshoot above 3 %
+    en = 1'b1;
+    reference = 0.0;
+    for (int step = 0; step < 200; step++) begin
+      settle(1e-6);
+      if (vout > reference) reference = vout;
+    end
+    check("start-up: VOUT 200 us after EN (V)", vout, 0.99 * VNOM_0, 1.01 * VNOM_0);
+    check("start-up: peak VOUT (V)", reference, 0.0, 1.03 * VNOM_0);
+
+    // every code in both ranges against its programmed value, and against code 8 by its step
+    for (int sel = 0; sel < 2; sel++) begin
+      out_range = sel[0];
+      trim = 4'd8;
+      settle(300e-6);
+      reference = vout;
+      check($sformatf("range %0d code 8 (V)", sel), vout, 0.985 * programmed(out_range, 4'd8),
+            1.015 * programmed(out_range, 4'd8));
+      for (int code = 0; code < 16; code++) begin
+        if (code == 8) continue;
+        trim = code[3:0];
+        settle(150e-6);
+        check($sformatf("range %0d code %0d (V)", sel, code), vout, 0.985 * programmed(out_range, trim),
+              1.015 * programmed(out_range, trim));
+        value = 100.0 * (vout / reference - programmed(out_range, trim) / programmed(out_range, 4'd8));
+        check($sformatf("range %0d code %0d step from code 8 (%%)", sel, code), value, -0.05, 0.05);
+      end
+    end
+
+    // load sweep at code 8, from the full load down so that a range change is discharged quickly:
+    // within 1.5 %, rising as the load falls, ground current in its range
+    for (int sel = 1; sel >= 0; sel--) begin
+      iload = 5e-2;
+      out_range = sel[0];
+      trim = 4'd8;
+      for (int index = 0; index < 4; index++) begin
+        iload = index == 0 ? 5e-2 : (index == 1 ? 1e-2 : (index == 2 ? 1e-3 : 1e-4));
+        settle(300e-6);
+        check($sformatf("range %0d, %0.1f mA: VOUT (V)", sel, iload * 1e3), vout, 0.985 * programmed(out_range, 4'd8),
+              1.015 * programmed(out_range, 4'd8));
+        if (index > 0)
+          check($sformatf("range %0d, %0.1f mA: change from heavier load (mV)", sel, iload * 1e3),
+                1e3 * (vout - reference), 0.0, 20.0);
+        check($sformatf("range %0d, %0.1f mA: ground current (uA)", sel, iload * 1e3),
+              1e6 * (ivin - iload - vout / dut.R_DIV), 20.0, 400.0);
+        reference = vout;
+      end
+    end
+
+    // dropout, 1.8 V range at 50 mA: lower VIN in 10 mV steps until VOUT falls 1 %
+    out_range = 1'b1;
+    iload = 5e-2;
+    vin = VNOM_1 + 0.8;
+    settle(300e-6);
+    check("dropout: VOUT at VIN 2.6 V, 50 mA (V)", vout, 0.99 * VNOM_1, 1.01 * VNOM_1);
+    reference = vout;
+    while (vout >= 0.99 * reference && vin > VNOM_1) begin
+      vin = vin - 0.01;
+      settle(20e-6);
+    end
+    check("dropout: VIN - 1.8 V where VOUT falls 1 % (V)", vin - VNOM_1, 0.05, 0.8);
+    vin = 3.3;
+    settle(300e-6);
+
+    // disabled: the pass device is off, so a 10 mA load discharges the 1 uF in under 200 us
+    iload = 1e-2;
+    en = 1'b0;
+    settle(400e-6);
+    check("EN low, 10 mA load: VOUT after 400 us (V)", vout, 0.0, 0.01);
+    check("EN low: VIN current (uA)", ivin * 1e6, 0.0, 5.0);
+
+    // enabled again: back to the programmed value
+    en = 1'b1;
+    settle(300e-6);
+    check("EN high again, 10 mA: VOUT (V)", vout, 0.985 * VNOM_1, 1.015 * VNOM_1);
+
+    $display("%0d checks, %0d misses", checks, misses);
+    if (misses != 0) $fatal(1, "model testbench: %0d misses", misses);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,49 @@
+// Outpost-Rail model load step
+`timescale 1ns / 1ps
+
+module tb_step;
+  parameter int RANGE = 0;
+  parameter real VIN = 3.3;
+  parameter real ESR = 0.3;
+  parameter real SETTLE = 200e-6;
+  parameter real START = 5e-6;
+  parameter real EDGE = 200e-9;
+  parameter real BASE = 1e-3;
+  parameter real SIZE = 49e-3;
+  parameter real STOP = 20e-6;
+
+  real vin, vref, iload, vout, ivin, t;
+  logic en, out_range;
+  logic [3:0] trim;
+  int trace;
+
+  outpost_rail #(
+      .ESR(ESR),
+`include "params.svh"
+  ) dut (
+      .vin(vin), .vref(vref), .en(en), .out_range(out_range), .trim(trim), .iload(iload),
+      .vout(vout), .ivin(ivin)
+  );
+
+  initial begin
+    vin = VIN;
+    vref = 0.6;
+    en = 1'b1;
+    out_range = RANGE != 0;
+    trim = 4'd8;
+    iload = BASE;
+    trace = $fopen("model_step.txt", "w");
+    if (trace == 0) $fatal(1, "cannot write model_step.txt");
+
+    // settle at the base load, then run the step on the transistor bench's time axis
+    #(SETTLE * 1e9);
+    for (int index = 0; index * 1e-9 <= STOP; index++) begin
+      t = index * 1e-9;
+      iload = BASE + SIZE * (t <= START ? 0.0 : (t >= START + EDGE ? 1.0 : (t - START) / EDGE));
+      if (index % 20 == 0) $fdisplay(trace, "%.9e %.9e", t, vout);
+      #1;
+    end
+    $fclose(trace);
+    $finish;
+  end
+endmodule

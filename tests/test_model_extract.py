@@ -1,0 +1,201 @@
+"""Model extraction: fits against known answers, and inputs that must fail."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import extract  # noqa: E402
+
+PHI_T = extract.BOLTZMANN_Q * 300.15
+FREQ = np.geomspace(100, 1e7, 51)
+
+
+def test_pass_fit_recovers_its_device():
+    vsg = np.arange(0.3, 1.6, 0.01)
+    current = 8e-4 * extract.ekv((vsg - 0.58) / (1.39 * PHI_T))
+    specific, threshold, slope = extract.fit_pass(vsg, current, PHI_T)
+    assert specific == pytest.approx(8e-4, rel=0.03)
+    assert threshold == pytest.approx(0.58, abs=0.003)
+    assert slope == pytest.approx(1.39, abs=0.015)
+
+
+def test_pass_fit_rejects_a_sweep_without_current():
+    vsg = np.arange(0.3, 1.6, 0.01)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_pass(vsg, np.full_like(vsg, 1e-9), PHI_T)
+
+
+def test_output_conductance():
+    vsd = np.arange(0, 3.3, 0.01)
+    current = 0.05 * (1 + 0.04 * vsd) * np.tanh(vsd / 0.2)
+    assert extract.fit_lambda(vsd, current, 1.0) == pytest.approx(0.04, rel=0.02)
+
+
+def amplifier(freq, gain, tau_o, tau_c, mid_gain):
+    s = 2j * math.pi * freq
+    return 1 / (1 / gain + s * tau_o + s * tau_c / (1 + s * mid_gain * tau_c))
+
+
+@pytest.mark.parametrize("mid_gain", [58.0, 416.0])
+def test_amplifier_fit_recovers_gain_and_time_constants(mid_gain):
+    gain, tau_o, tau_c, found = extract.fit_amplifier(FREQ, amplifier(FREQ, 370, 1.2e-9, 65e-9, mid_gain))
+    assert gain == pytest.approx(370, rel=0.01)
+    assert tau_o == pytest.approx(1.2e-9, rel=0.02)
+    assert tau_c == pytest.approx(65e-9, rel=0.02)
+    assert found == pytest.approx(mid_gain, rel=0.02)
+
+
+def test_amplifier_fit_rejects_an_inverted_transfer():
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_amplifier(FREQ, -amplifier(FREQ, 370, 1.2e-9, 65e-9, 100))
+
+
+def test_buffer_pole():
+    s = 2j * math.pi * FREQ
+    gain, pole = extract.fit_pole(FREQ, 0.7 / (1 + s / (2 * math.pi * 5e6)))
+    assert gain == pytest.approx(0.7, rel=1e-6)
+    assert pole == pytest.approx(2 * math.pi * 5e6, rel=1e-6)
+
+
+def test_buffer_pole_rejects_a_rising_gain():
+    s = 2j * math.pi * FREQ
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_pole(FREQ, 0.7 * (1 + s / (2 * math.pi * 5e6)))
+
+
+def test_lag_channel_fit_recovers_its_threshold_and_knee():
+    vsg = np.array([0.72, 0.76, 0.86, 0.93, 1.07])
+    conductance = 2.8e-3 * extract.channel(vsg, 0.632, 1.39, PHI_T)[0]
+    scale, threshold = extract.fit_channel(vsg, conductance, 1.39, PHI_T)
+    assert threshold == pytest.approx(0.632, abs=0.002)
+    assert scale == pytest.approx(2.8e-3, rel=0.02)
+
+
+def test_channel_knee_runs_from_weak_to_strong_inversion():
+    # one thermal voltage deep in weak inversion, half the overdrive over the slope factor in strong
+    shape, knee = extract.channel(np.array([0.0, 2.0]), 1.0, 1.0, PHI_T)
+    assert knee[0] == pytest.approx(PHI_T, rel=1e-3)
+    assert knee[1] == pytest.approx(0.5, rel=0.01)
+    assert shape[1] > 100 * shape[0]
+
+
+def test_follower_fit_reproduces_its_shift():
+    load = np.array([1e-4, 1e-3, 5e-3, 2e-2, 5e-2])
+    root = np.sqrt((load + 1.6e-3) / 3.7e-3)
+    shift = 0.597 + 1.39 * PHI_T * 2 * np.log(np.expm1(root))
+    scale, offset, threshold = extract.fit_follower(load, shift, 1.39, PHI_T)
+    fitted = threshold + 1.39 * PHI_T * 2 * np.log(np.expm1(np.sqrt((load + offset) / scale)))
+    assert fitted == pytest.approx(shift, abs=1e-3)
+    assert threshold == pytest.approx(0.597, abs=0.01)
+
+
+def test_divider_fit_recovers_both_pairs():
+    freq = np.geomspace(1e3, 3e7, 45)
+    s = 2j * math.pi * freq
+    ratio = (1 + s * 212e-9) * (1 + s * 23e-9) / ((1 + s * 130e-9) * (1 + s * 15e-9)) / 3
+    found = extract.fit_divider(freq, ratio)
+    assert found == pytest.approx((212e-9, 130e-9, 23e-9, 15e-9), rel=0.01)
+
+
+def test_divider_fit_rejects_a_resonance():
+    freq = np.geomspace(1e3, 3e7, 45)
+    s = 2j * math.pi * freq
+    ratio = 1 / (1 + s * 2e-8 + (s * 1e-7) ** 2)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_divider(freq, ratio)
+
+
+def test_amplifier_floor_fit():
+    linear = np.linspace(2.5, -3, 200)
+    output = extract.soft_floor(linear, 0.2, 0.05)
+    floor, knee = extract.fit_floor(linear, output)
+    assert floor == pytest.approx(0.2, abs=0.003)
+    assert knee == pytest.approx(0.05, rel=0.05)
+
+
+def test_amplifier_floor_fit_needs_points_near_the_floor():
+    linear = np.linspace(2.5, 2.0, 50)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_floor(linear, linear)
+
+
+def test_undershoot_is_the_drop_after_the_start():
+    time = np.linspace(0, 20e-6, 1001)
+    vout = 1.2 - 0.01 * np.exp(-((time - 6e-6) / 0.5e-6) ** 2)
+    vout[time <= 5.01e-6] = 1.2
+    vout[time < 1e-6] = 1.1
+    assert extract.undershoot(time, vout, 5e-6) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_undershoot_of_a_rising_output_is_zero():
+    time = np.linspace(0, 20e-6, 1001)
+    vout = 1.2 + 0.01 * (time > 5e-6)
+    assert extract.undershoot(time, vout, 5e-6) == 0
+
+
+def test_undershoot_needs_a_record_across_the_start():
+    time = np.linspace(0, 4e-6, 101)
+    with pytest.raises(extract.ExtractionError):
+        extract.undershoot(time, np.full_like(time, 1.2), 5e-6)
+
+
+@pytest.mark.parametrize("model_mv, transistor_mv", [(11.0, 10.0), (9.0, 10.0)])
+def test_agreement_is_symmetric(model_mv, transistor_mv):
+    assert extract.agreement_pct(model_mv, transistor_mv) == pytest.approx(10.0)
+
+
+def test_agreement_needs_a_transistor_undershoot():
+    with pytest.raises(extract.ExtractionError):
+        extract.agreement_pct(10.0, 0.0)
+
+
+def test_printed_values():
+    log = "v(vout) = 1.19e+00\nother = 3\nv(vout) = 1.18e+00\n"
+    assert extract.printed(log, "v(vout)", 2) == [1.19, 1.18]
+    with pytest.raises(extract.ExtractionError):
+        extract.printed(log, "v(vout)", 5)
+    with pytest.raises(extract.ExtractionError):
+        extract.printed(log, "v(gate)")
+    with pytest.raises(extract.ExtractionError):
+        extract.printed("v(vout) = garbled\n", "v(vout)")
+
+
+def test_columns_must_be_complete(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("".join(f"{index} {index * 2}\n" for index in range(5)))
+    assert extract.read_columns(good, 2).shape == (5, 2)
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(good, 3)
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1 2\n3 nan\n4 5\n")
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(garbled, 2)
+    text = tmp_path / "text.txt"
+    text.write_text("1 2\n3 four\n4 5\n")
+    with pytest.raises(extract.ExtractionError):
+        extract.read_columns(text, 2)
+
+
+def test_parameters_must_be_finite(tmp_path):
+    params = {name: 1.0 for name in extract.SV_NAMES}
+    extract.write_parameters(tmp_path, params, "test")
+    assert "// Generated by model/extract.py" in (tmp_path / "params.svh").read_text()
+    params["A0"] = math.nan
+    with pytest.raises(extract.ExtractionError):
+        extract.write_parameters(tmp_path, params, "test")
+    del params["A0"]
+    with pytest.raises(extract.ExtractionError):
+        extract.write_parameters(tmp_path, params, "test")
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in extract.ENVIRONMENT:
+        monkeypatch.delenv(name, raising=False)
+    assert extract.main() == 1
+    assert "not set" in capsys.readouterr().err
