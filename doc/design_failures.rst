@@ -286,3 +286,63 @@ scales the supply but not the sink.
 Fix: the sweep's sink is 50 mA x tanh(VOUT/50 mV), which draws 50 mA to within
 1e-12 at any regulated output and eases off near 0 V, so the solver can no
 longer drive VOUT negative on its way.
+
+Model: a linear lag resistor doubled the model's undershoot
+-----------------------------------------------------------
+
+Cause: the first model held XMRC as a resistor at every swing. On the load
+step ea_out falls by about 0.7 V, NC follows it through XCC, and XMRC
+saturates at a fraction of a microamp, so the lag network stops loading
+ea_out. The resistor kept loading it, and the model's undershoot was
+22.2 mV against 10.8 mV on the transistors (tt, 1.2 V range, ESR 300 mOhm;
+scratch runs of `model/extract.py` on the runs of `signoff sim ... model
+--corner tt`).
+
+Fix: XMRC is a channel that conducts linearly near zero Vds and saturates
+beyond its knee.
+
+Model: the knee taken from the conductance alone
+------------------------------------------------
+
+Cause: the channel's inversion level was fitted to the lag network's
+conductance against the load. At ff_cold the fit ran to its grid's end, the
+knee came out at 1.4 V, and the model dipped twice as far as the
+transistors (102 % at ff_cold, 1.2 V range; 24.6 % at tt, 1.8 V range). A knee
+of one thermal voltage met 15 % everywhere (14.3 % worst), but its
+saturation current at 50 mA was five times the 0.20 uA that a lone
+1u/12u PMOS carries at the same Vsg (scratch deck, tt), and the model missed
+the transistors' sag after the step in the 1.8 V range.
+
+Fix: the model bench probes the mirror stage's diode (PD), fits its Vsg
+against the load, and fits XMRC's threshold and scale against that Vsg, so
+the knee follows the channel's own inversion level. The sag after the step
+then matches within 1 mV at every corner.
+
+Model: a one-pole divider and a double-counted output conductance
+-----------------------------------------------------------------
+
+Cause: the rppd string is distributed, and a Cff-against-Cp fit could not
+follow its transfer above 1 MHz (0.58 against 0.70 at 10 MHz in the 1.8 V
+range). Separately, the pass device's EKV fit was made on currents that
+already held the output conductance at the sweep's Vsd, and the model applied
+it again, so the pass device was 8 % too strong.
+
+Fix: the divider is fitted with two real pole-zero pairs up to 30 MHz, and
+the pass device's specific current is divided by its output-conductance
+factor at the sweep's Vsd.
+
+Model: the amplifier's floor measured on a closed loop
+------------------------------------------------------
+
+Cause: the floor deck put 0.3 V between the divider side and the amplifier
+side of VFB, so the loop stayed closed around a higher output and the
+"floor" came out at 1.14 V. The model then could not reach 50 mA at 2.6 V and
+collapsed in the testbench's dropout check.
+
+Fix: the amplifier's input is held by a source and swept down from the
+reference. The output's floor is a soft floor fitted on the bend (the model
+bench's `fit_floor`); fitted over the whole creeping tail it was too soft and
+cost ss_cold 16.2 %. The amplifier's dynamics are fitted up to 3 MHz, the
+band of a 200 ns edge, and the worst agreement over the corners went from
+13.4 % to 9.8 % (scratch re-evaluation of the runs of `signoff sim ... model`
+on every corner).

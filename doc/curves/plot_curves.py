@@ -1,0 +1,539 @@
+#!/usr/bin/env python3
+# Outpost-Rail datasheet curves
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.ticker import FuncFormatter, MaxNLocator, NullFormatter
+
+# thin lines keep the PNGs small
+matplotlib.rcParams["lines.linewidth"] = 1.1
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = ROOT / "build" / "curves"
+OUT = ROOT / "doc" / "curves"
+SCRIPT = "doc/curves/plot_curves.py"
+NETLIST = "extracted core, schematic pass device, divider and mux"
+LIMITS = ROOT / "signoff" / "outpost_rail.limits.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+RANGES = {0: "1.2 V", 1: "1.8 V"}
+
+# 800 x 500 pixels
+DPI = 96
+SIZE = (800 / DPI, 500 / DPI)
+
+
+class CurveError(Exception):
+    pass
+
+
+def relative(path):
+    return path.relative_to(ROOT).as_posix()
+
+
+def corner_supplies():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+
+
+VDD = corner_supplies()
+
+
+class Run:
+    """One run folder of signoff sim, with the figures its deck wrote"""
+
+    def __init__(self, bench, corner, **params):
+        self.bench = bench
+        self.corner = corner
+        self.params = params
+        name = "_".join([corner] + [f"{key}_{float(value)}" for key, value in sorted(params.items())])
+        self.path = RUNS / bench / "spec" / bench / name
+        if not self.path.is_dir():
+            raise CurveError(f"{relative(self.path)}: run folder missing; run make curves")
+        self.check_extracted()
+        self.figures = self.read_figures()
+        self.check_conditions()
+
+    def label(self):
+        conditions = " ".join(f"{key}={setting:g}" for key, setting in sorted(self.params.items()))
+        return f"{self.bench} {self.corner} {conditions}"
+
+    # the footer of every plot claims the extracted core, so each run must have used it
+    def check_extracted(self):
+        cells = self.path / "cells.spice"
+        if not cells.is_file():
+            raise CurveError(f"{relative(cells)}: missing")
+        if not re.search(r"^\* ldo_core, extracted", cells.read_text(), re.MULTILINE):
+            raise CurveError(f"{relative(cells)}: ldo_core is not the extracted netlist")
+
+    def read_figures(self):
+        path = self.path / "figures.txt"
+        if not path.is_file():
+            raise CurveError(f"{relative(path)}: missing; the deck stopped early, see run.log beside it")
+        figures = {}
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                raise CurveError(f"{relative(path)}:{number}: not 'name = number': {line!r}")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise CurveError(f"{relative(path)}:{number}: not a number: {line!r}") from None
+            if not math.isfinite(value):
+                raise CurveError(f"{relative(path)}:{number}: {match.group(1)} is {value}")
+            figures[match.group(1)] = value
+        if not figures:
+            raise CurveError(f"{relative(path)}: empty")
+        return figures
+
+    def figure(self, name):
+        if name not in self.figures:
+            raise CurveError(f"{relative(self.path)}/figures.txt: no figure {name}")
+        return self.figures[name]
+
+    # tie the folder's name to what the deck saw
+    def check_conditions(self):
+        vnom = 0.6 * (2 + self.params["range"])
+        vdd = self.params.get("vdd", VDD[self.corner])
+        if abs(self.figure("vnom_v") - vnom) > 1e-6:
+            raise CurveError(f"{relative(self.path)}: vnom_v {self.figure('vnom_v')} is not {vnom} V")
+        if abs(self.figure("vdd_v") - vdd) > 1e-6:
+            raise CurveError(f"{relative(self.path)}: vdd_v {self.figure('vdd_v')} is not {vdd} V")
+
+    def table(self, name, columns, rows):
+        path = self.path / name
+        if not path.is_file():
+            raise CurveError(f"{relative(path)}: missing; the deck stopped early, see run.log beside it")
+        lines = path.read_text().splitlines()
+        if not lines:
+            raise CurveError(f"{relative(path)}: empty")
+        header = lines[0].split()
+        for column in columns:
+            if column not in header:
+                raise CurveError(f"{relative(path)}: no column {column} in {header}")
+        data = {column: [] for column in header}
+        for number, line in enumerate(lines[1:], 2):
+            fields = line.split()
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise CurveError(f"{relative(path)}:{number}: not numbers: {line!r}") from None
+            if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+                raise CurveError(f"{relative(path)}:{number}: {len(header)} finite numbers expected: {line!r}")
+            for column, value in zip(header, values):
+                data[column].append(value)
+        if len(data[header[0]]) < rows:
+            raise CurveError(f"{relative(path)}: {len(data[header[0]])} rows, at least {rows} expected")
+        return data
+
+
+def span(label, values, low, high):
+    if min(values) > low or max(values) < high:
+        raise CurveError(f"{label}: covers {min(values):g} to {max(values):g}, not {low:g} to {high:g}")
+
+
+def grid(axes):
+    axes.grid(True, color="0.85", linewidth=0.6)
+
+
+# plain numbers on a log axis
+def plain(axis, ticks=None):
+    if ticks:
+        axis.set_ticks(ticks)
+    axis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    axis.set_minor_formatter(NullFormatter())
+
+
+def footer(figure, bench, conditions):
+    figure.text(0.01, 0.01, f"Generated by {SCRIPT} from build/curves/{bench} ({conditions}), extracted core",
+                fontsize=7, color="0.35")
+
+
+def save(figure, name):
+    path = OUT / name
+    figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    plt.close(figure)
+    print(f"  wrote {relative(path)} ({path.stat().st_size // 1024} kB)")
+
+
+class Figures:
+    """Key numbers for figures.csv"""
+
+    def __init__(self):
+        self.rows = []
+
+    def add(self, name, value, unit, run, note=""):
+        conditions = " ".join(f"{key}={setting:g}" for key, setting in sorted(run.params.items()))
+        self.rows.append([name, f"{value:.4g}", unit, run.bench, run.corner, conditions, note])
+        print(f"  {name} = {value:.4g} {unit}  ({run.label()}{', ' + note if note else ''})")
+
+    def write(self):
+        path = OUT / "figures.csv"
+        with open(path, "w", newline="") as handle:
+            handle.write(f"# Generated by {SCRIPT} from the runs under build/curves/ ({NETLIST}); do not edit\n")
+            writer = csv.writer(handle, lineterminator="\n")
+            writer.writerow(["figure", "value", "unit", "bench", "corner", "conditions", "note"])
+            writer.writerows(self.rows)
+        print(f"  wrote {relative(path)}")
+
+
+def plot_ground_current(figures):
+    print("ground current against load (curve_load, tt)")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vrange, name in RANGES.items():
+        run = Run("curve_load", "tt", range=vrange)
+        data = run.table("load.dat", ["iload_ma", "ignd_ua"], 100)
+        span(run.label(), data["iload_ma"], 0.1, 49.9)
+        axes.plot(data["iload_ma"], data["ignd_ua"], label=f"{name} range")
+        figures.add("ignd_0m1_ua", run.figure("ignd_first_ua"), "uA", run, "0.1 mA load, from the DC sweep")
+        figures.add("ignd_check_pct", run.figure("ignd_check_pct"), "%", run,
+                    "sweep's first point against the end of a 50 us transient")
+        figures.add("ignd_50m_ua", data["ignd_ua"][-1], "uA", run, f"{data['iload_ma'][-1]:.1f} mA load")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    plain(axes.xaxis)
+    plain(axes.yaxis, [30, 40, 60, 100, 150, 200, 300])
+    axes.set_xlabel("Load current (mA)")
+    axes.set_ylabel("Ground current (uA)")
+    axes.set_title("Ground current against load, tt, VIN 3.3 V, code 8")
+    grid(axes)
+    axes.legend()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_load", "tt, range 0 and 1")
+    save(figure, "ground_current.png")
+
+
+def plot_output_against_load(figures):
+    print("output against load (curve_load, five corners)")
+    figure, panels = plt.subplots(1, 2, figsize=SIZE)
+    for (vrange, name), axes in zip(RANGES.items(), panels):
+        for corner in CORNERS:
+            run = Run("curve_load", corner, range=vrange)
+            data = run.table("load.dat", ["iload_ma", "vout_v"], 100)
+            span(run.label(), data["iload_ma"], 0.1, 49.9)
+            axes.plot(data["iload_ma"], data["vout_v"], label=f"{corner}, {VDD[corner]:g} V")
+            figures.add("load_regulation_mv", 1e3 * (data["vout_v"][0] - data["vout_v"][-1]), "mV", run,
+                        f"{data['iload_ma'][0]:.2f} to {data['iload_ma'][-1]:.1f} mA")
+        axes.set_xscale("log")
+        plain(axes.xaxis)
+        axes.yaxis.set_major_locator(MaxNLocator(5))
+        axes.set_xlabel("Load current (mA)")
+        axes.set_ylabel("VOUT (V)")
+        axes.set_title(f"{name} range, code 8")
+        grid(axes)
+    panels[0].legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_load", "five corners, range 0 and 1")
+    save(figure, "vout_load.png")
+
+
+def plot_loop(figures):
+    print("loop gain (curve_loop, tt, 1.2 V range)")
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for iload in (1e-3, 5e-2):
+        for esr in (0.01, 0.3):
+            run = Run("curve_loop", "tt", range=0, iload=iload, esr=esr)
+            data = run.table("loop.dat", ["frequency", "gain_db", "phase_deg"], 300)
+            span(run.label(), data["frequency"], 1, 1e9)
+            crossover = run.figure("fc_khz")
+            margin = run.figure("pm_deg")
+            label = f"{iload * 1e3:g} mA, {esr * 1e3:g} mOhm: {crossover:.0f} kHz, {margin:.1f} deg"
+            line, = gain.plot(data["frequency"], data["gain_db"], label=label)
+            phase.plot(data["frequency"], data["phase_deg"], color=line.get_color())
+            figures.add("crossover_khz", crossover, "kHz", run)
+            figures.add("phase_margin_deg", margin, "deg", run)
+    gain.axhline(0, color="0.5", linewidth=0.8)
+    phase.axhline(-180, color="0.5", linewidth=0.8)
+    gain.set_xscale("log")
+    gain.set_ylabel("Loop gain (dB)")
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    gain.set_title("Loop gain at VFB (Tian probe), tt, 1.2 V range")
+    gain.set_xlim(1, 1e9)
+    gain.set_ylim(-60, 80)
+    phase.set_ylim(-270, 30)
+    for axes in (gain, phase):
+        grid(axes)
+    gain.legend(fontsize=7, title="load, ESR: crossover, phase margin", title_fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_loop", "tt, range 0, 1 and 50 mA, ESR 10 and 300 mOhm")
+    save(figure, "loop_gain.png")
+
+
+def plot_psrr(figures):
+    print("supply rejection (curve_psrr, tt, 1 mA)")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vrange, name in RANGES.items():
+        for vdd in (2.7, 3.6):
+            run = Run("curve_psrr", "tt", range=vrange, vdd=vdd)
+            data = run.table("psrr.dat", ["frequency", "psrr_db"], 100)
+            span(run.label(), data["frequency"], 10, 1e7)
+            axes.plot(data["frequency"], data["psrr_db"], label=f"{name} range, VIN {vdd:g} V")
+            figures.add("psrr_1k_db", run.figure("psrr_1k_db"), "dB", run)
+    axes.set_xscale("log")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection, tt, 1 mA, ESR 100 mOhm")
+    grid(axes)
+    axes.legend()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_psrr", "tt, range 0 and 1, VIN 2.7 and 3.6 V")
+    save(figure, "psrr.png")
+
+
+def plot_loadstep(figures):
+    print("load step (curve_loadstep, tt)")
+    figure, (vout, load) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(3, 1))
+    for vrange, name in RANGES.items():
+        for esr in (0.01, 0.3):
+            run = Run("curve_loadstep", "tt", range=vrange, esr=esr)
+            data = run.table("loadstep.dat", ["time", "vout_v", "iload_ma"], 500)
+            span(run.label(), data["time"], 0, 39e-6)
+            time_us = [1e6 * time for time in data["time"]]
+            start = data["vout_v"][0]
+            vout.plot(time_us, [1e3 * (value - start) for value in data["vout_v"]],
+                      label=f"{name} range, ESR {esr * 1e3:g} mOhm")
+            if vrange == 0 and esr == 0.01:
+                load.plot(time_us, data["iload_ma"], color="0.3")
+            figures.add("undershoot_mv", run.figure("undershoot_mv"), "mV", run, "1 to 50 mA in 200 ns")
+    vout.set_ylabel("VOUT change (mV)")
+    vout.set_title("Load step 1 to 50 mA in 200 ns, tt, VIN 3.3 V")
+    load.set_ylabel("Load (mA)")
+    load.set_xlabel("Time (us)")
+    load.set_xlim(0, 40)
+    for axes in (vout, load):
+        grid(axes)
+    vout.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_loadstep", "tt, range 0 and 1, ESR 10 and 300 mOhm")
+    save(figure, "loadstep.png")
+
+
+def plot_startup(figures):
+    print("start-up (curve_startup, tt)")
+    figure, (vout, supply) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for vrange, name in RANGES.items():
+        for iload in (1e-4, 5e-2):
+            run = Run("curve_startup", "tt", range=vrange, iload=iload)
+            data = run.table("startup.dat", ["time", "en_v", "vout_v", "iin_ma"], 500)
+            span(run.label(), data["time"], 0, 79e-6)
+            time_us = [1e6 * time for time in data["time"]]
+            line, = vout.plot(time_us, data["vout_v"], label=f"{name} range, {iload * 1e3:g} mA")
+            supply.plot(time_us, data["iin_ma"], color=line.get_color())
+            figures.add("inrush_ma", run.figure("inrush_ma"), "mA", run, "peak supply current after EN, VIN 3.3 V")
+    vout.set_ylabel("VOUT (V)")
+    vout.set_title("Start-up from EN (edge at 5 us, 100 ns), tt, VIN 3.3 V, 1 uF")
+    supply.set_ylabel("Supply current (mA)")
+    supply.set_xlabel("Time (us)")
+    supply.set_xlim(0, 20)
+    for axes in (vout, supply):
+        grid(axes)
+    vout.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_startup", "tt, range 0 and 1, 0.1 and 50 mA")
+    save(figure, "startup.png")
+
+
+def read_raw(path):
+    """ngspice ASCII raw file: names and one list of values per point"""
+    if not path.is_file():
+        raise CurveError(f"{relative(path)}: missing; the deck stopped early, see run.log beside it")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [line.split("\t")[2] for line in lines[start:start + count]]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise CurveError(f"{relative(path)}: not an ASCII raw file") from None
+    if len(values) != points * (count + 1):
+        raise CurveError(f"{relative(path)}: {len(values)} values, {points * (count + 1)} expected")
+    rows = []
+    for point in range(points):
+        try:
+            row = [float(value) for value in values[point * (count + 1) + 1:(point + 1) * (count + 1)]]
+        except ValueError:
+            raise CurveError(f"{relative(path)}: point {point} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise CurveError(f"{relative(path)}: point {point} holds a value that is not finite")
+        rows.append(row)
+    return names, rows
+
+
+def noise_blocks(run):
+    """Output noise density of each block at the decades, from every device's share"""
+    path = run.path / "noise_devices.raw"
+    names, rows = read_raw(path)
+    blocks = []
+    for row in rows:
+        values = dict(zip(names, row))
+        total = values["onoise_spectrum"]
+
+        # keep each device's total, not its parts, which follow it with a suffix
+        power = {}
+        device = None
+        for name, value in zip(names, row):
+            if not name.startswith("onoise_") or name == "onoise_spectrum":
+                continue
+            if device and name.startswith(device + "_"):
+                continue
+            device = name
+            match = re.search(r"xdut\.xreg\.(\w+)\.", name)
+            block = match.group(1) if match else name[len("onoise_"):].split(".")[0]
+            power[block] = power.get(block, 0.0) + value * value
+
+            # the divider's rppd string apart from its Cff
+            if re.search(r"xdut\.xreg\.xdiv\.xr\w+\.nr1$", name):
+                power["rppd"] = power.get("rppd", 0.0) + value * value
+        string = power.pop("rppd", 0.0)
+        rss = math.sqrt(sum(power.values()))
+        power["rppd"] = string
+        if abs(rss / total - 1) > 0.01:
+            raise CurveError(f"{relative(path)}: device shares add to {rss:.3g}, total {total:.3g} V/rtHz")
+        blocks.append((values["frequency"], {block: math.sqrt(value) for block, value in power.items()}))
+    return blocks
+
+
+def plot_noise(figures):
+    print("output noise (curve_noise, tt, 1 mA)")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vrange, name in RANGES.items():
+        run = Run("curve_noise", "tt", range=vrange)
+        data = run.table("noise.dat", ["frequency", "nv_per_rthz"], 60)
+        span(run.label(), data["frequency"], 10, 1e5)
+        integral = run.figure("noise_uvrms")
+        line, = axes.plot(data["frequency"], data["nv_per_rthz"],
+                          label=f"{name} range, total: {integral:.1f} uVrms, 10 Hz to 100 kHz")
+        figures.add("noise_uvrms", integral, "uVrms", run, "10 Hz to 100 kHz, 1 mA")
+        figures.add("rppd_noise_ratio", run.figure("rppd_noise_ratio"), "", run,
+                    "lone rppd at 1 kHz against 4kTR")
+
+        # split the total by block and show the core and the divider
+        blocks = noise_blocks(run)
+        for block, marker, title in (("xcore", "o", "core"), ("rppd", "s", "divider (rppd)")):
+            if any(block not in shares for _, shares in blocks):
+                raise CurveError(f"{relative(run.path)}/noise_devices.raw: no devices of {block}")
+            axes.plot([frequency for frequency, _ in blocks], [1e9 * shares[block] for _, shares in blocks],
+                      marker, color=line.get_color(), markerfacecolor="none", label=f"{name}: {title}")
+        frequency, shares = blocks[2]
+        for block, title in (("xcore", "core"), ("xdiv", "divider"), ("rppd", "rppd string of the divider"),
+                             ("xmux", "mux"), ("xpass", "pass"), ("rref", "reference resistor")):
+            if shares.get(block, 0) <= 0:
+                raise CurveError(f"{relative(run.path)}/noise_devices.raw: {title} makes no noise at {frequency:g} Hz")
+            figures.add(f"noise_{title.split()[0]}_1k_nv", 1e9 * shares[block], "nV/rtHz", run,
+                        f"{title} share at {frequency:g} Hz")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output noise (nV/rtHz)")
+    axes.set_title("Output noise density, tt, VIN 3.3 V, 1 mA, ESR 100 mOhm")
+    grid(axes)
+    axes.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_noise", "tt, range 0 and 1")
+    save(figure, "noise.png")
+
+
+def read_trace(path):
+    if not path.is_file():
+        raise CurveError(f"{relative(path)}: missing; run make curves")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise CurveError(f"{relative(path)}:{number}: not numbers: {line!r}") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise CurveError(f"{relative(path)}:{number}: two finite numbers expected: {line!r}")
+        rows.append(values)
+    if len(rows) < 500:
+        raise CurveError(f"{relative(path)}: {len(rows)} rows, at least 500 expected")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def model_figure(path, name):
+    log = path / "command.log"
+    if not log.is_file():
+        raise CurveError(f"{relative(log)}: missing; run make curves")
+    found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise CurveError(f"{relative(log)}: {name} printed {len(found)} times")
+    return float(found[0])
+
+
+# the model bench's own run, at tt with the core extracted
+def plot_model(figures):
+    print("model against transistors (signoff/outpost_rail.toml bench model, tt)")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vrange, name in RANGES.items():
+        path = RUNS / "model" / "spec" / "model" / f"tt_range_{vrange}"
+        for trace, style, source in (("step.txt", "-", "transistors"), ("model_step.txt", "--", "model")):
+            time, vout = read_trace(path / trace)
+            span(f"{relative(path / trace)}", time, 0, 19.9e-6)
+            start = vout[min(range(len(time)), key=lambda index: abs(time[index] - 4.9e-6))]
+            axes.plot([1e6 * value for value in time], [1e3 * (value - start) for value in vout], style,
+                      label=f"{name} range, {source}")
+        for figure_name, unit in (("undershoot_model_mv", "mV"), ("undershoot_transistor_mv", "mV"),
+                                  ("undershoot_err_pct", "%")):
+            figures.rows.append([figure_name, f"{model_figure(path, figure_name):.4g}", unit, "model", "tt",
+                                 f"range={vrange}", "1 to 50 mA in 200 ns, ESR 300 mOhm"])
+            print(f"  {figure_name} = {model_figure(path, figure_name):.4g} {unit}  (model tt range={vrange})")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("VOUT change (mV)")
+    axes.set_title("Model against transistors: load step 1 to 50 mA in 200 ns, ESR 300 mOhm, tt")
+    axes.set_xlim(4, 20)
+    grid(axes)
+    axes.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.01, 0.01, f"Generated by {SCRIPT} from build/curves/model (tt, range 0 and 1): "
+                "model/outpost_rail.sv with that run's parameters, against the extracted core",
+                fontsize=7, color="0.35")
+    save(figure, "model_step.png")
+
+
+def list_maximum_figures(figures):
+    print("absolute maximum figures (curve_short, curve_inrush, VIN 3.6 V)")
+    for corner in ("tt", "ff_cold", "ff_hot"):
+        for vrange in RANGES:
+            run = Run("curve_short", corner, range=vrange, vdd=3.6)
+            figures.add("short_current_ma", run.figure("isc_ma"), "mA", run, "VOUT to GND through 5 mOhm, code 8")
+            figures.add("short_drift_pct", run.figure("isc_drift_pct"), "%",
+                        run, "end of a 20 us transient against the operating point")
+    for corner in ("tt", "ff_cold"):
+        for vrange in RANGES:
+            for iload in (1e-4, 5e-2):
+                run = Run("curve_inrush", corner, range=vrange, iload=iload, vdd=3.6)
+                figures.add("inrush_ma", run.figure("inrush_ma"), "mA", run, "peak supply current after EN")
+
+
+def main():
+    figures = Figures()
+    try:
+        plot_ground_current(figures)
+        plot_output_against_load(figures)
+        plot_loop(figures)
+        plot_psrr(figures)
+        plot_loadstep(figures)
+        plot_startup(figures)
+        plot_noise(figures)
+        plot_model(figures)
+        list_maximum_figures(figures)
+    except CurveError as error:
+        print(f"plot_curves: {error}", file=sys.stderr)
+        return 1
+    figures.write()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
