@@ -34,7 +34,7 @@ their own runs.
      - K_I of 1/1000 puts the gate pole at 4 to 5.6 MHz against a 1.8 to 3.5 MHz crossover, and the sense path cuts A_f to 0.6.
      - serious
      - Pull-up 1.5 x (Isense + 2 uA) with Isense = Io/1000, so K_I is about 1/254 (measured). A_f is measured, not assumed.
-     - iq bench prints ki_inv; loop bench prints buffer_gain_db (A_f)
+     - iq bench prints ki_inv; loop bench prints buffer_gain_db (A_f); the model bench prints k_i_ppm (row ground_slope) and logs the buffer's gain and pole at five loads
    * - R4
      - With 0.8 V of headroom gate_low reads the regulating gate; forced low, the sense device stays saturated while the pass device is in triode and doubles Isense.
      - serious
@@ -88,8 +88,8 @@ their own runs.
    * - C3
      - Most trim codes are never checked, so a swapped tap pair or a reversed trim direction passes every row.
      - major
-     - Every code in both ranges is checked against its programmed step on the transistors. The model's sweep and EN low come with the model.
-     - codes bench, row trim_codes at tt; model part in signoff/pending (model_codes)
+     - Every code in both ranges is checked against its programmed step on the transistors, and again on the model with EN low and high.
+     - codes bench, row trim_codes at tt; `make model` (model/tb_outpost_rail.sv: every code in both ranges against its programmed value and its step from code 8, EN low and high), in CI
    * - L1
      - Phase margin over mismatch: 23.4 to 80.8 deg over 12 samples at tt, 5 mA, 1.2 V range, 10 mOhm, because mismatch leaves a share of the load-proportional IADP at ea_out.
      - serious
@@ -109,12 +109,12 @@ their own runs.
      - No current limit or soft start: 0.89 A into a short at ff_cold, 3.6 V; 0.27 to 0.86 A inrush.
      - major
      - None in this release; the datasheet states both.
-     - datasheet (signoff/pending, datasheet)
+     - doc/datasheet.rst, absolute maximum ratings (curve_short and curve_inrush of `make curves`: 906 mA into a short and 1031 mA inrush at ff_cold, 3.6 V)
    * - L5
      - Output noise 92 uVrms from 10 Hz to 100 kHz at tt, 1 mA.
      - minor
      - The datasheet gives the spectrum.
-     - datasheet (signoff/pending, datasheet)
+     - doc/datasheet.rst, noise plot and its integral (curve_noise of `make curves`: 104.5 uVrms at tt, 1 mA, 1.2 V range, core extracted)
    * - L6
      - EN low, no load, ff_hot: VOUT rests at 0.44 V on the pass device's leakage.
      - major

@@ -27,6 +27,14 @@ inverters each, so CMOS levels referred to VIN work (high from 0.7 x VIN, low
 up to 0.3 x VIN). With EN low every bias is off, GATE and ea_out sit at VIN,
 and an NMOS discharge device holds VOUT at GND.
 
+The datasheet for chip teams that integrate the macro is
+[`doc/datasheet.rst`](doc/datasheet.rst), with its curves in `doc/curves/`.
+A real-number SystemVerilog model, `model/outpost_rail.sv`, stands in for the
+macro in chip-level simulation; its parameters come from block runs at the
+same corner, and it is compared with the transistors on the load step. Each
+die is trimmed once at 27 C and 3.3 V as
+[`doc/production_trim.rst`](doc/production_trim.rst) describes.
+
 Every device is sg13_hv, rppd or cap_cmim. The circuit is hand-written SPICE
 in `cells/`; only the divider and the mux are typed out by
 `cells/gen_feedback.py`. The core (ldo_core: error amplifier, mirror stage and
@@ -60,10 +68,15 @@ simulated from their schematics.
 
 ## Results
 
-The figures below come from the CI run of commit d3aae92 on a clean clone
-(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25). The
-core is the extracted layout (C only) and the pass device, divider and mux are
-schematics; signoff labels such mixed runs "on the schematic". The tt column
+The figures below come from the CI run of commit b905cb8 on a clean clone
+(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25); every
+row that the earlier runs of d3aae92 and 70fe531 also had gave the same
+figure. The core is the extracted layout (C only) and the pass device,
+divider and mux are schematics; signoff labels such mixed runs "on the
+schematic". The model_agreement row compares the real-number model, with
+its parameters from the model bench's block runs at the same corner, against
+the transistors. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst),
+gives minimum, typical and maximum for each figure and the curves. The tt column
 is the worst value at the typical corner, the next column the worst over the
 five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold
 12 mismatch samples at each corner.
@@ -85,7 +98,7 @@ five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold
 | startup to 1 % | at most 200 us | 4.8 us | 14.0 us (ss_hot) | met |
 | startup_fast | at most 50 us | 4.8 us | 14.0 us | met (stretch) |
 | startup_overshoot | at most 3 % | 0.00003 % | 0.72 % (ff_cold) | met (stretch) |
-| model_agreement | at most 15 % | no model yet | | open, in `signoff/pending` |
+| model_agreement, the model's undershoot against the transistors' (1 to 50 mA, 300 mOhm) | at most 15 % | 9.0 % | 9.8 % (ss_cold, 1.2 V range) | met |
 | core_area | printed | 13,856 um2 | | printed (stretch) |
 | phase_margin_mismatch (project), 12 samples, 1 to 20 mA | at least 45 deg | 73.2 deg | tt only | met |
 | pin_levels (project), pins at 0.7 and 0.3 x VIN | at most 3 % | 0.54 % | 0.65 % (ss_hot) | met |
@@ -94,6 +107,7 @@ five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold
 | trim_codes (project), every code against its step | at most 0.25 % | 0.13 % | tt only | met |
 | startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.018 % | 0.024 % | met |
 | tap_ratio (project), divider and mux | at most 0.05 % | 0.002 % | 0.016 % | met |
+| ground_slope (project), K_I from the model bench's block runs | 2800 to 4400 ppm | 3589 to 3641 ppm | tt only | met |
 
 The core's own configuration, `signoff/ldo_core.toml`, passed in the same CI
 run with SIGNOFF PASS: DRC, LVS, C extraction, the row core_gain (DC gain
@@ -106,15 +120,18 @@ K_I = 1/279 and Iq,base = 36.2 uA (37.3, 41.5, 76.7, 218.6 uA and 1/275 in
 the 1.8 V range). These include the 1 uA of IBIAS and the current of its
 20 MOhm, which the benches feed from VIN behind the ammeter. With EN low the
 supply current is 1.17 uA at tt and 1.80 uA at ff_hot, the 1 uA of IBIAS
-included. Enabling the output draws an inrush of about 1.03 A from VIN into
-the 1 uF at tt (startup bench), because the macro has no soft start or
-current limit.
+included. Enabling the output draws a peak of 624 mA from VIN into the 1 uF
+at tt and 3.3 V, and 1031 mA at ff_cold and 3.6 V (`make curves`, benches
+curve_startup and curve_inrush), because the macro has no soft start or
+current limit. An output short at 3.6 V draws 906 mA at ff_cold (curve_short).
 
 ## Set-up and commands
 
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help` is its manual), ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with pytest, `make`, `patch` and `git`. Only a last
+`$PDK_ROOT`, Python 3 with pytest and NumPy, `make`, `patch`, `git`, Icarus
+Verilog (`iverilog -g2012`) and Verilator for the model, and matplotlib for
+`make curves` only. Only a last
 line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -127,10 +144,16 @@ On a fresh machine:
 | `make layout-png` | redraws `layout/ldo_core.png` |
 | `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
 | `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
-| `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
+| `make model` | lints `model/outpost_rail.sv` with Verilator and runs its self-checking testbench in Icarus; part of `make ci` |
+| `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`) and the model bench at tt on the extracted core, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (about 7 min on 3 cores) |
+| `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-25 min 54 s (commit d3aae92, 2026-12-25, empty HOME). The spec check of
+30 min 9 s (commit b905cb8, 2026-12-25, empty HOME), 9 s over the 30-minute
+aim. Its spec check took 1624 s; the model bench added ten runs of 73 to
+119 s (block runs, the model in Icarus and the transistors' load step), and
+the planted faults took 79 s. Before the model, on commit d3aae92, it was
+25 min 54 s. The spec check of
 `signoff run signoff/outpost_rail.toml` took 1506 s of it, and the three
 slowest benches were trim (60 samples, about 5200 CPU-seconds, 87 s a sample),
 loop (172 runs, about 3300 CPU-seconds) and startup (20 runs, about
@@ -138,9 +161,12 @@ loop (172 runs, about 3300 CPU-seconds) and startup (20 runs, about
 clean-clone run, of commit 70fe531 (documents, the crossing configuration and
 one test merged with another), took 28 min 30 s and gave the same figures. The lock check
 compared 2 of 2 locked files and passed. The verdict of the regulator's
-configuration is SIGNOFF OPEN: every binding row is met except
-model_agreement, whose model is not built yet and which stands in
-`signoff/pending` with the other parts not built yet.
+configuration in the run of b905cb8 is `SIGNOFF PASS outpost_rail: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every
+binding row met and both planted circuit faults caught; the stretch row
+ground_current_stretch is missed and gates nothing.
+
+The release run, `signoff run signoff/outpost_rail.toml --release`, RELEASE_PENDING
 
 ## Ports
 
@@ -196,10 +222,11 @@ input pair's drains in the script, and LVS catches it.
 | `cells/` | one subcircuit a file; `gen_feedback.py` writes `ldo_divider.spice` and `ldo_mux.spice` |
 | `benches/` | ngspice decks, one a bench, sharing `fixture.inc` |
 | `trim/` | production code selection (`select_code.py`) and the trim bench |
+| `model/` | the real-number model, its parameter extraction and load-step bench (`extract.py`, `tb_step.sv`), and its self-checking testbench |
 | `layout/` | `ldo_core.py`, which draws the core, and its picture |
 | `signoff/` | the configurations of the regulator and the core, the locked limits and the list of open items |
 | `tests/` | unit tests, their cases, and planted faults (`tests/faults/`) |
-| `doc/` | design review table, loop calculation, design failure notes, crossing-corner and mismatch records |
+| `doc/` | datasheet, production trim procedure, design review table, loop calculation, design failure notes, crossing-corner and mismatch records; `doc/curves/` holds the curve configuration, the plot script and its PNGs |
 | `review/` | the crossing-corner configuration |
 
 The packages the project uses are all installed by name from the machine's
