@@ -166,7 +166,14 @@ not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every
 binding row met and both planted circuit faults caught; the stretch row
 ground_current_stretch is missed and gates nothing.
 
-The release run, `signoff run signoff/outpost_rail.toml --release`, RELEASE_PENDING
+The release run, `signoff run signoff/outpost_rail.toml --release` in the
+working tree of commit c3f0d6d (2026-12-25, 23 min 21 s, spec check 1334 s),
+ended with the line
+
+    SIGNOFF PASS outpost_rail: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Nothing of the specification is open. `signoff/pending` holds one project
+row, the missed stretch ground current, which signoff does not judge.
 
 ## Ports
 
