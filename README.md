@@ -149,10 +149,12 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-30 min 9 s (commit b905cb8, 2026-12-25, empty HOME), 9 s over the 30-minute
-aim. Its spec check took 1624 s; the model bench added ten runs of 73 to
-119 s (block runs, the model in Icarus and the transistors' load step), and
-the planted faults took 79 s. Before the model, on commit d3aae92, it was
+20 min 36 s (commit 95f406b, 2026-12-25, empty HOME; spec check 1093 s,
+planted faults 61 s), with the same figures as the run of b905cb8. That
+earlier run of the same checks took 30 min 9 s (spec check 1624 s), so the
+machine's wall time varies by a third from run to run. The model bench adds
+ten runs of 73 to 119 s each (block runs, the model in Icarus and the
+transistors' load step). Before the model, on commit d3aae92, CI took
 25 min 54 s. The spec check of
 `signoff run signoff/outpost_rail.toml` took 1506 s of it, and the three
 slowest benches were trim (60 samples, about 5200 CPU-seconds, 87 s a sample),
