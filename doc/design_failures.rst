@@ -346,3 +346,16 @@ cost ss_cold 16.2 %. The amplifier's dynamics are fitted up to 3 MHz, the
 band of a 200 ns edge, and the worst agreement over the corners went from
 13.4 % to 9.8 % (scratch re-evaluation of the runs of `signoff sim ... model`
 on every corner).
+
+Trim: a table in millivolts or with decimal commas was accepted
+---------------------------------------------------------------
+
+Cause: `trim/select_code.py` checked that every reading was a finite number
+but not that it was a plausible output. A table written in millivolts chose
+code 0 and printed +95900 %, and a row written with decimal commas was read
+as whole volts; both exited with 0, so a flow that reads only the code would
+program it.
+
+Fix: a reading more than 10 % from its nominal output, or a row with more
+cells than the header, is refused with exit status 1
+(tests/test_production_trim.py).
