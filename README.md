@@ -145,7 +145,7 @@ On a fresh machine:
 | `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
 | `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
 | `make model` | lints `model/outpost_rail.sv` with Verilator and runs its self-checking testbench in Icarus; part of `make ci` |
-| `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`) and the model bench at tt on the extracted core, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (about 7 min on 3 cores) |
+| `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`) and the model bench at tt on the extracted core, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (5 min 39 s on 3 cores for commit 4413e00, which redrew every committed PNG byte for byte) |
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
