@@ -30,6 +30,10 @@ STEP_SIZE = 49e-3
 STEP_ESR = 0.3
 STEP_END = 20e-6
 
+# the model settles from power-up at the base load before the step; the lag network's slowest
+# time constant at 1 mA is near 20 us
+MODEL_SETTLE = 200e-6
+
 VREF = 0.6
 BOLTZMANN_Q = 8.617333e-5
 
@@ -308,7 +312,7 @@ def fit_channel(vsg, conductance, slope, phi_t):
     return best[1], best[2]
 
 
-def fit_follower(load, shift, slope, phi_t):
+def fit_vsg(load, shift, slope, phi_t):
     """Fit a PMOS's Vsg = VT + N phi_t ekv_inverse((load + IB)/IS) against the load; returns (IS, IB, VT).
 
     The follower and the mirror stage's diode carry copies of (load/N_sense + base), so their current
@@ -464,13 +468,13 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     params.update(A0=static_gain, EA_HEADROOM=vdd - level, TAU_O=tau_o, TAU_C=tau_c)
 
     # Lag network: the mirror stage's diode against the load, then XMRC's channel against that diode's Vsg
-    is_d, ib_d, vt_d = fit_follower(pass_current, diode, n_p, phi_t)
+    is_d, ib_d, vt_d = fit_vsg(pass_current, diode, n_p, phi_t)
     g_lag, vt_lag = fit_channel(diode, 1 / mid_gain, n_p, phi_t)
     params.update(IS_D=is_d, IB_D=ib_d, VT_D=vt_d, G_LAG=g_lag, VT_LAG=vt_lag)
 
     # Follower: its shift against the load, then its gate capacitance (in load units) from the buffer pole
     shift = gate - ea_out
-    is_f, ib_f, vt_f = fit_follower(pass_current, shift, n_p, phi_t)
+    is_f, ib_f, vt_f = fit_vsg(pass_current, shift, n_p, phi_t)
     x_pass = (vdd - gate - vt_p) / (n_p * phi_t)
     gm_pass = is_p * (1 + lam * (vdd - vout)) * np.sqrt(ekv(x_pass)) / (1 + np.exp(-x_pass / 2)) / (n_p * phi_t)
     x_follower = (shift - vt_f) / (n_p * phi_t)
@@ -537,8 +541,10 @@ def model_step(folder, output_range, vdd):
     """The same step on the model, in Icarus; returns (time, VOUT)."""
     print("model: running the model's load step", flush=True)
     binary = folder / "tb_step.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder), f"-Ptb_step.RANGE={output_range}",
-                       f"-Ptb_step.VIN={vdd}", f"-Ptb_step.ESR={STEP_ESR}", str(MODEL), str(STEP_BENCH)]
+    settings = dict(RANGE=output_range, VIN=vdd, ESR=STEP_ESR, SETTLE=MODEL_SETTLE, START=STEP_START,
+                    EDGE=STEP_EDGE, BASE=STEP_BASE, SIZE=STEP_SIZE, STOP=STEP_END)
+    compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder),
+                       *(f"-Ptb_step.{name}={value}" for name, value in settings.items()), str(MODEL), str(STEP_BENCH)]
     for command in (compile_command, ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         (folder / "model.log").open("a").write(" ".join(command) + "\n" + done.stdout + done.stderr)

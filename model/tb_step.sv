@@ -2,15 +2,16 @@
 `timescale 1ns / 1ps
 
 module tb_step;
+  // model/extract.py sets every one of these to its own step
   parameter int RANGE = 0;
-  parameter real VIN = 3.3;
-  parameter real ESR = 0.3;
-  parameter real SETTLE = 200e-6;
-  parameter real START = 5e-6;
-  parameter real EDGE = 200e-9;
-  parameter real BASE = 1e-3;
-  parameter real SIZE = 49e-3;
-  parameter real STOP = 20e-6;
+  parameter real VIN = 0.0;
+  parameter real ESR = 0.0;
+  parameter real SETTLE = 0.0;
+  parameter real START = 0.0;
+  parameter real EDGE = 0.0;
+  parameter real BASE = 0.0;
+  parameter real SIZE = 0.0;
+  parameter real STOP = 0.0;
 
   real vin, vref, iload, vout, ivin, t;
   logic en, out_range;

@@ -87,7 +87,7 @@ def test_follower_fit_reproduces_its_shift():
     load = np.array([1e-4, 1e-3, 5e-3, 2e-2, 5e-2])
     root = np.sqrt((load + 1.6e-3) / 3.7e-3)
     shift = 0.597 + 1.39 * PHI_T * 2 * np.log(np.expm1(root))
-    scale, offset, threshold = extract.fit_follower(load, shift, 1.39, PHI_T)
+    scale, offset, threshold = extract.fit_vsg(load, shift, 1.39, PHI_T)
     fitted = threshold + 1.39 * PHI_T * 2 * np.log(np.expm1(np.sqrt((load + offset) / scale)))
     assert fitted == pytest.approx(shift, abs=1e-3)
     assert threshold == pytest.approx(0.597, abs=0.01)
