@@ -149,8 +149,9 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-20 min 36 s (commit 95f406b, 2026-12-25, empty HOME; spec check 1093 s,
-planted faults 61 s), with the same figures as the run of b905cb8. That
+19 min 57 s (commit a354b55, 2026-12-25, empty HOME; spec check 1054 s,
+planted faults 65 s), with the same figures as the runs of b905cb8 and
+95f406b (20 min 36 s). That
 earlier run of the same checks took 30 min 9 s (spec check 1624 s), so the
 machine's wall time varies by a third from run to run. The model bench adds
 ten runs of 73 to 119 s each (block runs, the model in Icarus and the
