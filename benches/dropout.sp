@@ -24,7 +24,7 @@ RESR cesr 0 0.1
 XDUT vin 0 vout vref ibias en rng1 t3x t2x t1x t0x outpost_rail
 
 .control
-save v(sup) v(vout) v(xdut.xreg.gate)
+save v(sup) v(vout) v(xdut.xreg.gate) i(vamm)
 
 * regulated output at 3.6 V
 alter vsup dc = 3.6
@@ -39,7 +39,11 @@ dc vsup 3.6 1.8 -0.005
 let drop = v(vout) - 0.99*$vreg
 meas dc vin_do when drop=0 fall=1
 let dropout_mv = 1000*(vin_do - 0.99*$vreg)
-print dropout_mv
+
+* read the ground current there: the supply current less the sink's
+let ignd = 1e6*(i(vamm) - 50m*tanh(v(vout)/0.05))
+meas dc ignd_dropout_ua find ignd at=vin_do
+print dropout_mv ignd_dropout_ua
 
 * loop driven to its limit at 2.6 V: VREF raised, 50 mA from a sink
 * Ramp into the test condition in a transient rather than solve it, because a cold op

@@ -13,9 +13,28 @@ VPRB x y 0 AC 1
 IPRB 0 x 0 AC 0
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
 
+* hold the lag network's NC lagdrop below VIN through 1 GH, an open circuit at every
+* frequency of the sweep; at 0 V this is NC's own operating point and changes nothing,
+* and at 1 V XMRC is saturated and the lag branch open, as after a large fall of ea_out
+* The extracted core names the node xmir_nc.
+.param lagdrop=0
+VLAG vin nclag {lagdrop}
+LLAG nclag xdut.xcore.xmir_nc 1g
+VLAGSET lagset 0 {lagdrop}
+
 .control
-save x y vprb#branch xdut.xcore.eaout xdut.gate
+save x y vprb#branch xdut.xcore.eaout xdut.gate lagset llag#branch
 op
+
+* a held NC must carry XMRC's saturated current, or the pin reached no node of the core
+let ilag_na = 1e9*i(llag)
+print ilag_na
+if v(lagset) > 0
+  if abs(ilag_na) < 1e-3
+    echo "NC is not held: the pin carries no current"
+    let lag_pin_open = lag_pin_missing
+  end
+end
 
 * voltage injection
 ac dec 40 1 1g

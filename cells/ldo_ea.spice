@@ -17,28 +17,30 @@ XMNB0 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
 * EN low: shunt IBIAS so every NMOS mirror is off; 1u/0.45u drops only mV at the 1 uA of IBIAS
 XMNOFF IBIAS ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 
-* PMOS bias, 2 uA: XMNB1 is 2x XMNB0 at the same L; XMPB0 is the PMOS diode that the
-* 1u/4u copies (1 uA each) and the 12u/4u tail (12 uA) take their ratios from
-XMNB1 PBIAS IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=1
+* PMOS bias, 1 uA: XMNB1 equals XMNB0; XMPB0 is the PMOS diode that the cascode bias
+* (0.5 uA), IBUF (1 uA) and the 8u/4u tail (4 uA) take their ratios from
+XMNB1 PBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
 XMPB0 PBIAS PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 * EN low: PBIAS to VIN, tail and IBUF off
 XMPOFF PBIAS ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
-* cascode bias: 1 uA into a long diode, one Vov above the cascodes' Vgs
+* cascode bias: 0.5 uA into a long diode, one Vov above the cascodes' Vgs; 1u/20u keeps
+* NCAS near 1.1 V at half the current of a 1u/10u diode
 XMPB1 NCAS PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-XMNC0 NCAS NCAS GND GND sg13_hv_nmos w=1u l=10u ng=1
+XMNC0 NCAS NCAS GND GND sg13_hv_nmos w=1u l=20u ng=1
 
-* tail 12 uA (6x PBIAS)
-XMPT TAIL PBIAS VIN VIN sg13_hv_pmos w=12u l=4u ng=6
+* tail 4 uA (4x PBIAS), the largest share of the ground current at light load
+XMPT TAIL PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=4
 
-* input pair: 20u/1u puts 6 uA near weak inversion, gm 75 to 92 uS (tt to ff_cold)
+* input pair: 40u/1u holds 2 uA a side in weak inversion, gm near 50 uS at tt, and its
+* area keeps the pair's flicker noise below the first release's 20u/1u at 6 uA
 * INP (feedback) is on the diode side, so a rising INP raises OUT
-XMP1 F1 INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
-XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4
+XMP1 F1 INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=8
+XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=8
 
-* folding sinks, 10 uA each (6 uA pair current plus 4 uA cascode branch)
-XMN3 F1 IBIAS GND GND sg13_hv_nmos w=20u l=4u ng=5
-XMN4 F2 IBIAS GND GND sg13_hv_nmos w=20u l=4u ng=5
+* folding sinks, 4 uA each (2 uA pair current plus 2 uA cascode branch)
+XMN3 F1 IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4
+XMN4 F2 IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4
 
 * NMOS cascodes: wide and short so their source (the folding node) adds little capacitance
 * and its pole stays far above the crossover, with little Vgs headroom taken from the sinks
@@ -46,8 +48,8 @@ XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
 XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 
 * PMOS load, simple mirror referenced to VIN
-* Short, and at 4 uA, so that its ro holds the DC gain near 340: the loop then keeps its margin
-* while the lag network's PMOS is cut off after a large swing of ea_out.
+* Short, and at 2 uA, so that its ro holds the DC gain near 340: the loop then keeps its
+* margin while the lag network's PMOS is cut off after a large swing of ea_out.
 XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
 XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
 
@@ -56,5 +58,5 @@ XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
 XMPOUT OUT ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * Iq,base to the mirror stage, 1 uA
-XMPBUF IBUF PBIAS VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+XMPBUF IBUF PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 .ends ldo_ea

@@ -20,11 +20,13 @@ XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XM4 GATE PD VIN VIN sg13_hv_pmos w=30u l=1u ng=6
 
 * lag network on the amplifier output: XCC in series with XMRC, a PMOS at zero Vds whose gate
-* is PD, so its conductance follows the load (about 5 MOhm at 0.1 mA, 0.7 MOhm at 50 mA)
+* is PD, so its conductance follows the load (about 8 MOhm at 0.1 mA, 1.2 MOhm at 50 mA)
 * No DC current flows in it, so it adds no offset and no load-dependent current to ea_out.
-* 5 pF puts the zero below the light-load crossover; 1u/12u sets the heavy-load gain near 52
-XCC COMP NC cap_cmim w=58u l=58u
-XMRC NC PD VIN VIN sg13_hv_pmos w=1u l=12u ng=1
+* 1u/20u sets the heavy-load mid-band gain; 0.94 pF keeps the zero near the light-load
+* crossover and is small because a release lifts NC above VIN, where XMRC conducts hard
+* and ea_out can only rise at the amplifier's current into XCC.
+XCC COMP NC cap_cmim w=25u l=25u
+XMRC NC PD VIN VIN sg13_hv_pmos w=1u l=20u ng=1
 
 * EN low: NC to VIN, so that XCC's charge does not forward-bias XMRC's drain when ea_out
 * is pulled to VIN

@@ -359,3 +359,64 @@ program it.
 Fix: a reading more than 10 % from its nominal output, or a row with more
 cells than the header, is refused with exit status 1
 (tests/test_production_trim.py).
+
+Release overshoot grew with the lag network
+-------------------------------------------
+
+Cause: on a step from 50 mA down to 1 mA or 0.1 mA, ea_out must rise by about
+1.4 V before the follower lets GATE turn the pass device off. At 50 mA the
+lag capacitor XCC holds about 2 V, with NC at VIN. As ea_out rises, XCC pushes
+NC above VIN, where XMRC's drain becomes its source (Vsg = V(NC) - V(PD),
+above 1 V) and its drain junction to the VIN well conducts. NC is clamped
+about 0.35 V above VIN, so the whole of XCC hangs on ea_out, which then rises
+only at the amplifier's small-signal current into it: about 0.15 V/us with
+5 pF (`signoff sim` of the wake_sleep bench with ea_out, GATE, NC and PD
+saved, tt and ss_hot, 1.8 V range, schematic). The pass device kept
+delivering most of the old current for 3 to 5 us. The first circuit had no
+capacitor on ea_out and overshot by at most 0.6 mV. A load increase does not
+suffer this, because NC then falls below VIN, XMRC saturates near Isense/240
+and XCC is cut off.
+
+The same runs on the first release's circuit (schematic) gave 21.7 to
+37.7 mV for 50 to 1 mA at tt, ss_cold and ff_hot, and 19 to 24 mV for 50 to
+0.1 mA at tt, with the output more than 1 % high for 64 to 72 us.
+
+Fix: the time for ea_out to climb scales as the square root of C_CC/gm, so
+XCC is 0.94 pF instead of 5 pF, and XMRC is 1u/20u instead of 1u/12u to keep
+the mid-band gain. Scratch schematic runs of the wake_sleep bench with the
+leaner amplifier, ESR 10 mOhm, 1.8 V range, ss_hot, and the loop bench at
+every corner (the first line with the 20u/1u pair and at tt only):
+
+=====================  ==========================  =========================
+XCC, XMRC              50 to 0.1 mA overshoot      lowest phase margin
+=====================  ==========================  =========================
+5 pF, 1u/12u           49 mV at tt                 76 deg (tt)
+1.94 pF, 1u/30u        36 mV                       59 deg (ff_cold, 5 mA)
+1.94 pF, 1u/20u        40 mV                       68 deg (ff_cold, 5 mA)
+1.18 pF, 1u/20u        32 mV                       66 deg (ff_cold, 5 mA)
+0.73 pF, 1u/20u        25 mV                       62 deg (ff_cold, 50 mA)
+0.94 pF, 1u/20u        29 mV                       65 deg (ff_cold, 5 mA)
+=====================  ==========================  =========================
+
+The last line is the circuit kept. A smaller XCC moves the lag zero up to
+the light-load crossover and costs margin at 50 mA, and the aim of 20 mV for
+the 50 to 1 mA release is met at tt, ss_cold and ff_cold but not at the hot
+corners (23 to 28 mV, schematic). Removing the clamp itself would take a
+lag resistor that saturates in both directions, for which a PMOS whose gate
+is referred to VIN is no candidate; none was tried.
+
+A leaner amplifier with the lag branch open
+-------------------------------------------
+
+Cause: with the amplifier at a third of its current its DC gain rose from
+about 340 to about 630, because its load mirror's output resistance grows as
+its current falls. With XCC removed from a scratch copy (the state in which
+XMRC is saturated after a large downward swing of ea_out), the loop bench
+gave 15 deg at ff_cold, 5 mA, 1.2 V range, 10 mOhm, against 30 deg for the
+first release's circuit in the same state (schematic).
+
+Fix: none in the circuit. The state lasts only while NC recovers, which the
+smaller XCC shortens five times. A 1 to 5 mA step at ff_cold, 1.2 V range,
+10 mOhm, the case with the least margin in that state, rang for one and a
+half cycles of about 0.3 mV and settled within 2 us (scratch copy of the
+loadstep bench, schematic).

@@ -93,12 +93,12 @@ degeneration.append("GND")
 
 # The three rows that carry EAOUT and NC sit next to the cap, so that their columns stay short
 ROWS = [
-    # folding sinks XMN3/XMN4, five fingers each as ABBAABBAAB between end dummies;
+    # folding sinks XMN3/XMN4, four fingers each as ABBAABBA between end dummies;
     # cascodes XMN5, XMN6
     [(None, "GND", [
-        dummy(4, 4, "GND"),
-        mos(4, 4, "F1 GND F2 GND F1 GND F2 GND F1 GND F2", "IBIAS " * 10),
-        dummy(4, 4, "GND"),
+        dummy(2, 4, "GND"),
+        mos(2, 4, "F1 GND F2 GND F1 GND F2 GND F1", "IBIAS " * 8),
+        dummy(2, 4, "GND"),
         mos(4, 1, "F2 XD F2", "NCAS NCAS"),
         mos(4, 1, "F1 EAOUT F1", "NCAS NCAS"),
     ])],
@@ -107,15 +107,15 @@ ROWS = [
     [("VIN", "VIN", [
         mos(5, 1, "VIN VIN GATE VIN PD VIN GATE VIN PD VIN GATE VIN VIN", "VIN" + " PD" * 10 + " VIN"),
         mos(5, 0.45, "VIN GATE VIN", "ENR ENR"),
-        mos(1, 12, "VIN NC", "PD"),
+        mos(1, 20, "VIN NC", "PD"),
         mos(1, 0.45, "NC VIN", "ENR"),
         dummy(2, 0.45, "VIN"),
         mos(2, 0.45, "XD VIN EAOUT", "XD XD"),
         dummy(2, 0.45, "VIN"),
         mos(1, 0.45, "EAOUT VIN", "ENR"),
     ])],
-    # enable inverters; input pair in its own well at TAIL: AABBBBAA with end dummies tied
-    # to TAIL, because VIN on their junctions would forward-bias them into the well;
+    # enable inverters; input pair in its own well at TAIL: AABBBBAAAABBBBAA with end dummies
+    # tied to TAIL, because VIN on their junctions would forward-bias them into the well;
     # follower XMF in a well at GATE
     [("VIN", "VIN", [
         mos(1, 20, "ENB1 VIN", "EN"),
@@ -123,18 +123,23 @@ ROWS = [
         mos(1, 0.45, "OFF VIN", "ENR"),
      ]),
      ("TAIL", "TAIL", [
-        mos(5, 1, "TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL", "TAIL VREF VREF" + " VFB" * 4 + " VREF VREF TAIL"),
+        mos(5, 1, "TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL",
+            "TAIL VREF VREF" + " VFB" * 4 + " VREF" * 4 + " VFB" * 4 + " VREF VREF TAIL"),
      ]),
      ("GATE", "GATE", [
         mos(5, 0.45, "GATE GND GATE GND GATE GND GATE", "EAOUT " * 6),
      ])],
+    # cascode bias diode XMNC0, 20 um long, in this short row rather than the bias row;
     # tail, PMOS bias and its switch
-    [("VIN", "VIN", [
-        mos(2, 4, "VIN TAIL VIN TAIL VIN TAIL VIN", "PBIAS " * 6),
+    [(None, "GND", [
+        mos(1, 20, "NCAS GND", "NCAS"),
+     ]),
+     ("VIN", "VIN", [
+        mos(2, 4, "VIN TAIL VIN TAIL VIN", "PBIAS " * 4),
         mos(2, 4, "PBIAS VIN", "PBIAS"),
         mos(1, 0.45, "PBIAS VIN", "ENR"),
         mos(1, 4, "NCAS VIN", "PBIAS"),
-        mos(1, 4, "IBUF VIN", "PBIAS"),
+        mos(2, 4, "IBUF VIN", "PBIAS"),
     ])],
     # sense mirror XM1/XM2 as ABBA with dummies; amplifier bias and enable inverters
     [(None, "GND", [
@@ -144,9 +149,8 @@ ROWS = [
         mos(5, 1, "SENSE S1", "SENSE"),
         dummy(5, 1, "GND"),
         mos(2, 4, "IBIAS GND", "IBIAS"),
-        mos(4, 4, "PBIAS GND", "IBIAS"),
+        mos(2, 4, "PBIAS GND", "IBIAS"),
         mos(1, 0.45, "IBIAS GND", "OFF"),
-        mos(1, 10, "NCAS GND", "NCAS"),
         mos(0.5, 20, "ENB1 GND", "EN"),
         mos(0.5, 0.45, "ENR GND", "ENB1"),
         mos(0.5, 0.45, "OFF GND", "ENR"),
@@ -196,7 +200,7 @@ for row, width in zip(ROWS, widths):
         device["x"] += row_right - width
 
 # the bus clears the rows and the cap's vias below them
-bus_left = max(row_right + 2.0, 67.0)
+bus_left = max(row_right + 2.0, 34.0)
 bus_x = {net: bus_left + index * TRACK for index, net in enumerate(BUS)}
 column_span = {}
 tracks = []  # (net, y, x_left) of every Metal2 track
@@ -287,18 +291,18 @@ for net, track_y, left in tracks:
 # compensation cap XCC under the rows, its terminals next to the bus: top plate (TopMetal1)
 # on EAOUT, bottom plate (Metal5) on NC, as the netlist's XCC COMP NC orders them
 print("ldo_core.py: cap")
-cap_x, cap_y = bus_left - 66.4, -64.0
-place("cmim", {"w": "58u", "l": "58u"}, cap_x, cap_y)
-nc_x, nc_y = cap_x + 60.6, cap_y + 52.0
-eaout_x, eaout_y = cap_x + 63.1, cap_y + 55.0
+cap_x, cap_y = bus_left - 33.4, -27.0
+place("cmim", {"w": "25u", "l": "25u"}, cap_x, cap_y)
+nc_x, nc_y = cap_x + 27.6, cap_y + 19.0
+eaout_x, eaout_y = cap_x + 30.1, cap_y + 22.0
 for net, stub_x, stub_y in (("NC", nc_x, nc_y), ("EAOUT", eaout_x, eaout_y)):
     box(METAL2, stub_x - 0.145, stub_y - 0.13, bus_x[net] + 0.145, stub_y + 0.13)
     via("Metal2", "Metal3", bus_x[net], stub_y)
     use_column(net, stub_y)
 via("Metal2", "Metal5", nc_x, nc_y, 2, 2)
-box(METAL5, cap_x + 58.3, nc_y - 0.35, nc_x, nc_y + 0.35)
+box(METAL5, cap_x + 25.3, nc_y - 0.35, nc_x, nc_y + 0.35)
 via("Metal2", "TopMetal1", eaout_x, eaout_y, 2, 2)
-box(TOPMETAL1, cap_x + 57.0, eaout_y - 1.05, eaout_x + 1.05, eaout_y + 1.05)
+box(TOPMETAL1, cap_x + 24.0, eaout_y - 1.05, eaout_x + 1.05, eaout_y + 1.05)
 
 # bus columns and port labels
 for net, (low, high) in column_span.items():
