@@ -420,3 +420,24 @@ smaller XCC shortens five times. A 1 to 5 mA step at ff_cold, 1.2 V range,
 10 mOhm, the case with the least margin in that state, rang for one and a
 half cycles of about 0.3 mV and settled within 2 us (scratch copy of the
 loadstep bench, schematic).
+
+Model: the lag channel's capacitance taken for ea_out's
+-------------------------------------------------------
+
+Cause: at zero Vds XMRC's gate couples 23 to 41 fF to NC, which the amplifier
+fit folded into TAU_O (1.5 ns). On the load step NC falls 0.65 V, XMRC
+pinches off and that capacitance goes, and ea_out moved at 0.9 to 1.0 ns on
+the transistors. The model's edge was slow: 13.7 mV against 11.6 mV (18.2 %,
+tt, 1.2 V range; 22.5 % at ss_cold, signoff run of f772da1). The leaner
+amplifier and the 1u/20u XMRC made this share three times larger. The
+follower's gate capacitance to GATE was missing too, and XMRC borrowed the
+pass device's slope factor, which set its saturation current 10 % high and
+deepened the 1.8 V range's sag.
+
+Fix: the model bench records NC and PD, fits NC's balance for its own and
+XMRC's gate capacitance, and XMRC's slope from its currents with NC held
+10 mV and 600 mV below VIN; the model carries NC as a node with EKV charges
+and the follower's gate capacitance, and its step starts only once NC has
+settled. Worst agreement 2.67 % (ff_cold, 1.2 V range, `signoff sim ...
+model` at the five corners, core extracted, on the circuit of f772da1).
+

@@ -30,9 +30,14 @@ STEP_SIZE = 49e-3
 STEP_ESR = 0.3
 STEP_END = 20e-6
 
-# the model settles from power-up at the base load before the step; the lag network's slowest
-# time constant at 1 mA is near 20 us
-MODEL_SETTLE = 200e-6
+# the model settles from power-up at the base load before the step. Power-up leaves NC about 1 V
+# below VIN, and XMRC, saturated, returns it at about 8 mV/us at 1 mA (tt), so the settling is
+# long (about 300 us at ss_cold); tb_step.sv fails if NC has not reached VIN.
+MODEL_SETTLE = 600e-6
+
+# XMRC's Vsd with NC held below VIN: in its linear region, and saturated as on the load step
+LAG_SMALL = 0.01
+LAG_LARGE = 0.6
 
 VREF = 0.6
 BOLTZMANN_Q = 8.617333e-5
@@ -65,7 +70,7 @@ RESR cesr 0 {{esr}}
 VPRB x y 0 AC 1
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
 .control
-save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) i(vamm)
+save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(xdut.xcore.xmir_nc) i(vamm)
 {points}
 .endc
 .end
@@ -76,7 +81,32 @@ alter rload = {rload}
 op
 print v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(y) i(vamm)
 ac dec 10 100 10meg
-wrdata blocks_ac_{index}.txt v(y) v(xdut.xcore.eaout) v(xdut.gate)
+wrdata blocks_ac_{index}.txt v(y) v(xdut.xcore.eaout) v(xdut.gate) v(xdut.xcore.xmir_nc) v(xdut.xcore.xmir_pd)
+"""
+
+# the lag channel XMRC at each operating point, NC held below VIN by a source: XCC blocks its DC, so
+# the regulator's operating point and XMRC's gate PD stay as they were
+LAG_DECK = DECK_HEAD + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+VPRB x y 0
+VNC vin xdut.xcore.xmir_nc DC {small}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
+.control
+{points}
+.endc
+.end
+"""
+
+LAG_POINT = """\
+alter rload = {rload}
+alter vnc dc = {small}
+op
+print v(xdut.xcore.xmir_pd) i(vnc)
+alter vnc dc = {large}
+op
+print v(xdut.xcore.xmir_pd) i(vnc)
 """
 
 # the amplifier's output against its input down to the output's floor, loop open, the divider side
@@ -249,29 +279,56 @@ def fit_lambda(vsd, current, vsd_low):
     return slope / intercept
 
 
-def fit_amplifier(freq, gain):
-    """Fit A(s) = 1/(1/A0 + s TAU_O + s TAU_C/(1 + s TAU_Z)) to one load's transfer.
+def transfers(freq, *values):
+    """The frequencies as s and the node voltages as complex arrays, refused unless finite and of one length."""
+    freq = np.asarray(freq, float)
+    values = [np.asarray(value, complex) for value in values]
+    if freq.ndim != 1 or freq.size < 4 or any(value.shape != freq.shape for value in values):
+        shapes = [np.shape(value) for value in values]
+        raise ExtractionError(f"transfers of {shapes} points against {freq.size} frequencies")
+    if not np.all(np.isfinite(freq)) or not all(np.all(np.isfinite(value)) for value in values):
+        raise ExtractionError("a transfer holds a value that is not a finite number")
+    return (2j * math.pi * freq, *values)
 
-    Returns (A0, TAU_O, TAU_C, AC) with AC = TAU_Z/TAU_C, the mid-band gain. For each TAU_Z on a
-    grid, 1/A is linear in 1/A0, TAU_O and TAU_C; the TAU_Z with the least relative error is kept."""
-    s = 2j * math.pi * np.asarray(freq, float)
-    inverse = 1 / np.asarray(gain, complex)
+
+def solve_positive(matrix, target, what):
+    """Least squares on the stacked real and imaginary rows; every unknown must come out positive."""
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not np.all(np.isfinite(solution)) or np.any(solution <= 0):
+        raise ExtractionError(f"{what} fit gives a term that is not positive: {solution}")
+    return solution
+
+
+def fit_amplifier(freq, vy, vea, vnc, vgate):
+    """Fit VY/EA = 1/A0 + s TAU_O + s TAU_C (1 - NC/EA) + s TAU_F (1 - GATE/EA) to one load's transfers.
+
+    The amplifier's current, over its gm, charges ea_out's own node (TAU_O), the lag capacitor XCC
+    against NC (TAU_C) and the follower's gate against GATE (TAU_F). With NC and GATE measured, the
+    fit is linear in its four unknowns. Returns (A0, TAU_O, TAU_C, TAU_F)."""
+    s, vy, vea, vnc, vgate = transfers(freq, vy, vea, vnc, vgate)
+    inverse = vy / vea
     weights = 1 / np.abs(inverse)
-    best = None
-    for tau_z in np.geomspace(1e-7, 1e-2, 1000):
-        columns = np.stack([np.ones_like(s), s, s / (1 + s * tau_z)], axis=1) * weights[:, None]
-        matrix = np.concatenate([columns.real, columns.imag])
-        target = np.concatenate([(inverse * weights).real, (inverse * weights).imag])
-        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-        if np.any(solution <= 0):
-            continue
-        error = np.sum((matrix @ solution - target) ** 2)
-        if best is None or error < best[0]:
-            best = (error, solution, tau_z)
-    if best is None:
-        raise ExtractionError("no amplifier fit with positive parameters")
-    (inverse_gain, tau_o, tau_c), tau_z = best[1], best[2]
-    return 1 / inverse_gain, tau_o, tau_c, tau_z / tau_c
+    columns = np.stack([np.ones_like(s), s, s * (1 - vnc / vea), s * (1 - vgate / vea)], axis=1) * weights[:, None]
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([(inverse * weights).real, (inverse * weights).imag])
+    inverse_gain, tau_o, tau_c, tau_f = solve_positive(matrix, target, "amplifier (1/A0, TAU_O, TAU_C, TAU_F)")
+    return 1 / inverse_gain, tau_o, tau_c, tau_f
+
+
+def fit_lag_node(freq, vea, vnc, vpd):
+    """Fit NC's balance, s (EA - NC) = NC/TAU_Z + s RN NC + s RG (NC - PD), in units of XCC.
+
+    XCC's current feeds the lag channel's conductance (TAU_Z = C_CC/G), NC's own capacitance to AC
+    ground (RN = C_N/C_CC) and the channel's gate capacitance to PD (RG = C_GD/C_CC), which PD's
+    swing with the load bootstraps. Returns (TAU_Z, RN, RG)."""
+    s, vea, vnc, vpd = transfers(freq, vea, vnc, vpd)
+    current = s * (vea - vnc)
+    weights = 1 / np.abs(current)
+    columns = np.stack([vnc, s * vnc, s * (vnc - vpd)], axis=1) * weights[:, None]
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([(current * weights).real, (current * weights).imag])
+    inverse_tau_z, share_n, share_g = solve_positive(matrix, target, "lag node (1/TAU_Z, RN, RG)")
+    return 1 / inverse_tau_z, share_n, share_g
 
 
 def fit_pole(freq, gain):
@@ -289,27 +346,54 @@ def fit_pole(freq, gain):
     return 1 / a, a / b
 
 
-def channel(vsg, threshold, slope, phi_t):
-    """Zero-Vds conductance shape and saturation knee of a MOS channel, EKV; returns (shape, knee in V)."""
-    half = (np.asarray(vsg, float) - threshold) / (slope * phi_t) / 2
-    level = np.logaddexp(0.0, half)
-    share = 1 / (1 + np.exp(-half))
-    return level * share, phi_t * level / share
+def charge(x):
+    """EKV inversion charge at a channel's end from its normalised current, i = q^2 + q."""
+    return (np.sqrt(1 + 4 * ekv(x)) - 1) / 2
 
 
-def fit_channel(vsg, conductance, slope, phi_t):
-    """Fit G = G_LAG shape(Vsg - VT) to the lag network's conductance against its gate's Vsg; returns (G_LAG, VT)."""
-    vsg, conductance = np.asarray(vsg, float), np.asarray(conductance, float)
-    if np.any(conductance <= 0):
-        raise ExtractionError("the lag network's conductance is not positive")
+def conductance_shape(x):
+    """Zero-Vds conductance of an EKV channel over IS/phi_t, the slope of ekv at x."""
+    x = np.asarray(x, float)
+    return np.sqrt(ekv(x)) / (1 + np.exp(-x / 2))
+
+
+def drain_capacitance(x):
+    """Gate-to-drain capacitance of an EKV channel at zero Vds over its gate capacitance, q/(2q + 1)."""
+    level = charge(x)
+    return level / (2 * level + 1)
+
+
+def fit_lag_channel(vsg, vsd, current, phi_t):
+    """Fit I = IS (ekv(x) - ekv(x - Vsd/phi_t)), x = (Vsg - VT)/(N phi_t), to the lag channel; returns (IS, VT, N).
+
+    The points hold each load's Vsg at a small and at a saturating Vsd, so the ratio of the two (the
+    knee) fixes the channel's own slope factor. Least squares on ln(I)."""
+    vsg, vsd, current = (np.asarray(value, float) for value in (vsg, vsd, current))
+    if vsg.ndim != 1 or vsg.size < 4 or vsd.shape != vsg.shape or current.shape != vsg.shape:
+        raise ExtractionError(f"the lag channel's points do not match: {vsg.shape}, {vsd.shape}, {current.shape}")
+    values = np.concatenate([vsg, vsd, current])
+    if not np.all(np.isfinite(values)) or np.any(current <= 0) or np.any(vsd <= 0):
+        raise ExtractionError(f"the lag channel's currents are not all positive numbers: {current}")
+    if np.ptp(vsd) <= 0:
+        raise ExtractionError("the lag channel was probed at one Vsd only")
+    thresholds = np.arange(0.0, 1.5, 0.001)[:, None]
+    slopes = np.arange(1.0, 2.5, 0.005)
+    log_current = np.log(current)
     best = None
-    for threshold in np.arange(0.0, 1.5, 0.001):
-        shape = np.log(channel(vsg, threshold, slope, phi_t)[0])
-        log_scale = np.mean(np.log(conductance) - shape)
-        error = np.sum((log_scale + shape - np.log(conductance)) ** 2)
-        if best is None or error < best[0]:
-            best = (error, math.exp(log_scale), threshold)
-    return best[1], best[2]
+    for slope in slopes:
+        x = (vsg - thresholds) / (slope * phi_t)
+        shape = np.log(ekv(x) - ekv(x - vsd / phi_t))
+        log_scale = np.mean(log_current - shape, axis=1)
+        error = np.sum((log_current - shape - log_scale[:, None]) ** 2, axis=1)
+        index = int(np.argmin(error))
+        if best is None or error[index] < best[0]:
+            best = (error[index], math.exp(log_scale[index]), float(thresholds[index, 0]), float(slope))
+
+    # Refuse a fit that ran to its grid's end: the knee is then not the channel's
+    _, scale, threshold, slope = best
+    if threshold in (thresholds[0, 0], thresholds[-1, 0]) or slope in (slopes[0], slopes[-1]):
+        raise ExtractionError(f"the lag channel's fit ran to its grid's end (VT {threshold:g} V, N {slope:g})")
+    return scale, threshold, slope
 
 
 def fit_vsg(load, shift, slope, phi_t):
@@ -452,25 +536,44 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     # Pass current at each operating point: what the load and the divider draw
     pass_current = load_current + vout / resistance
 
-    # Amplifier: static gain and offset from the operating points, dynamics from each load's transfer up
-    # to 3 MHz, the band of a 200 ns edge; above it the follower's pole loads ea_out
+    # Amplifier: static gain and offset from the operating points, dynamics from each load's transfers up
+    # to 3 MHz, the band of a 200 ns edge; NC's balance and the buffer's pole from the same runs
     static_gain, level = np.polyfit(vfb - VREF, ea_out, 1)
-    fits = []
+    amplifier, lag_node, buffer = [], [], []
     for index in range(count):
-        data = read_columns(folder / f"blocks_ac_{index}.txt", 9)
+        data = read_columns(folder / f"blocks_ac_{index}.txt", 15)
         freq = data[:, 0]
-        vy, vea, vg = (data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8])
+        vy, vea, vg, vnc, vpd = (data[:, column] + 1j * data[:, column + 1] for column in (1, 4, 7, 10, 13))
         band = freq <= 3e6
-        fits.append((fit_amplifier(freq[band], (vea / vy)[band]), fit_pole(freq, vg / vea)))
-    tau_o = float(np.median([fit[0][1] for fit in fits]))
-    tau_c = float(np.median([fit[0][2] for fit in fits]))
-    mid_gain = np.array([fit[0][3] for fit in fits])
-    params.update(A0=static_gain, EA_HEADROOM=vdd - level, TAU_O=tau_o, TAU_C=tau_c)
+        amplifier.append(fit_amplifier(freq[band], vy[band], vea[band], vnc[band], vg[band]))
+        lag_node.append(fit_lag_node(freq[band], vea[band], vnc[band], vpd[band]))
+        buffer.append(fit_pole(freq, vg / vea))
+    tau_c_load = np.array([fit[2] for fit in amplifier])
+    params.update(A0=static_gain, EA_HEADROOM=vdd - level, TAU_O=float(np.median([fit[1] for fit in amplifier])),
+                  TAU_C=float(np.median(tau_c_load)), TAU_F=float(np.median([fit[3] for fit in amplifier])))
 
-    # Lag network: the mirror stage's diode against the load, then XMRC's channel against that diode's Vsg
+    # Lag network: the mirror stage's diode against the load, then XMRC's channel from its currents with
+    # NC held below VIN at each operating point
     is_d, ib_d, vt_d = fit_vsg(pass_current, diode, n_p, phi_t)
-    g_lag, vt_lag = fit_channel(diode, 1 / mid_gain, n_p, phi_t)
-    params.update(IS_D=is_d, IB_D=ib_d, VT_D=vt_d, G_LAG=g_lag, VT_LAG=vt_lag)
+    points = "".join(LAG_POINT.format(rload=f"{vnom / load:.6g}", small=LAG_SMALL, large=LAG_LARGE) for load in LOADS)
+    log = run_spice(folder, "lag", LAG_DECK.format(**head, rload=f"{vnom / LOADS[0]:.6g}", small=LAG_SMALL,
+                                                  points=points))
+    held = vdd - np.array(printed(log, "v(xdut.xcore.xmir_pd)", 2 * count))
+    if np.max(np.abs(held - np.repeat(diode, 2))) > 1e-3:
+        raise ExtractionError(f"holding NC moved the mirror stage's diode: Vsg {held} against {diode}")
+    lag_current = -np.array(printed(log, "i(vnc)", 2 * count))
+    is_lag, vt_lag, n_lag = fit_lag_channel(held, np.tile([LAG_SMALL, LAG_LARGE], count), lag_current, phi_t)
+
+    # XMRC's conductance over the amplifier's gm, NC's own capacitance and XMRC's gate capacitance, from
+    # each load's NC; the absolute conductance over the normalised one gives the amplifier's gm for the log
+    x_lag = (diode - vt_lag) / (n_lag * phi_t)
+    conductance = tau_c_load / np.array([fit[0] for fit in lag_node])
+    tau_n = tau_c_load * np.array([fit[1] for fit in lag_node])
+    tau_gd = tau_c_load * np.array([fit[2] for fit in lag_node])
+    gm_ea = is_lag * conductance_shape(x_lag) / phi_t / conductance
+    params.update(IS_D=is_d, IB_D=ib_d, VT_D=vt_d, G_LAG=float(np.median(conductance / conductance_shape(x_lag))),
+                  VT_LAG=vt_lag, N_LAG=n_lag, TAU_N=float(np.median(tau_n)),
+                  TAU_G=float(np.median(tau_gd / drain_capacitance(x_lag))))
 
     # Follower: its shift against the load, then its gate capacitance (in load units) from the buffer pole
     shift = gate - ea_out
@@ -479,7 +582,7 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     gm_pass = is_p * (1 + lam * (vdd - vout)) * np.sqrt(ekv(x_pass)) / (1 + np.exp(-x_pass / 2)) / (n_p * phi_t)
     x_follower = (shift - vt_f) / (n_p * phi_t)
     gm_follower = is_f * np.sqrt(ekv(x_follower)) / (1 + np.exp(-x_follower / 2)) / (n_p * phi_t)
-    pole = np.array([fit[1][1] for fit in fits])
+    pole = np.array([fit[1] for fit in buffer])
     cg_eq = float(np.median((gm_pass + gm_follower) / pole))
     params.update(IS_F=is_f, IB_F=ib_f, VT_F=vt_f, CG_EQ=cg_eq)
 
@@ -501,16 +604,20 @@ def extract(folder, header, netlist, vdd, temp, output_range):
 
     # Diagnostics for the run's log
     for index, load in enumerate(LOADS):
-        (a0, _, _, ac), (b0, wb) = fits[index]
-        print(f"model: {load * 1e3:6.2f} mA  A0 {a0:6.1f}  AC {ac:6.1f}  B0 {b0:.3f}  buffer pole "
-              f"{wb / 2 / math.pi / 1e6:6.2f} MHz  gm_p {gm_pass[index] * 1e3:7.2f} mS  shift {shift[index]:.4f} V",
-              flush=True)
+        a0, tau_o, _, tau_f = amplifier[index]
+        b0, wb = buffer[index]
+        print(f"model: {load * 1e3:6.2f} mA  A0 {a0:6.1f}  AC {1 / conductance[index]:6.1f}  "
+              f"gm {gm_ea[index] * 1e6:5.1f} uS  TAU_O {tau_o * 1e9:5.3f} ns  TAU_F {tau_f * 1e9:5.3f} ns  "
+              f"TAU_N {tau_n[index] * 1e9:5.3f} ns  TAU_GD {tau_gd[index] * 1e9:5.3f} ns  B0 {b0:.3f}  "
+              f"buffer pole {wb / 2 / math.pi / 1e6:6.2f} MHz  gm_p {gm_pass[index] * 1e3:7.2f} mS  "
+              f"shift {shift[index]:.4f} V", flush=True)
+    print(f"model: lag channel VT {vt_lag:.3f} V  N {n_lag:.3f}  IS {is_lag * 1e9:.3f} nA", flush=True)
     return params
 
 
 SV_NAMES = ("PHI_T", "BETA_0", "BETA_1", "R_DIV", "DIV_TZ1", "DIV_TP1", "DIV_TZ2", "DIV_TP2",
-            "IS_P", "VT_P", "N_P", "LAMBDA_P", "A0", "EA_HEADROOM", "TAU_O", "TAU_C",
-            "IS_D", "IB_D", "VT_D", "G_LAG", "VT_LAG", "IS_F", "IB_F", "VT_F", "CG_EQ",
+            "IS_P", "VT_P", "N_P", "LAMBDA_P", "A0", "EA_HEADROOM", "TAU_O", "TAU_C", "TAU_F", "TAU_N", "TAU_G",
+            "IS_D", "IB_D", "VT_D", "G_LAG", "VT_LAG", "N_LAG", "IS_F", "IB_F", "VT_F", "CG_EQ",
             "VEA_FLOOR", "VEA_KNEE", "IP_CLAMP", "K_I", "IQ_BASE", "IQ_OFF", "G_DIS")
 
 

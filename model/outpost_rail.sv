@@ -26,42 +26,51 @@ module outpost_rail #(
     parameter real DIV_TP2 = 9.90773e-09,
 
     // pass device, EKV: specific current, threshold, slope factor, output conductance per A
-    parameter real IS_P = 0.000811092,
+    parameter real IS_P = 0.000811075,
     parameter real VT_P = 0.578,
     parameter real N_P = 1.39,
-    parameter real LAMBDA_P = 0.0390709,
+    parameter real LAMBDA_P = 0.0390818,
 
     // error amplifier, normalised to its transconductance: DC gain, output level below VIN at
-    // zero input, output and lag-capacitor time constants
-    parameter real A0 = 369.909,
-    parameter real EA_HEADROOM = 0.77699,
-    parameter real TAU_O = 1.14657e-09,
-    parameter real TAU_C = 6.55439e-08,
+    // zero input, and the capacitances on ea_out as time constants: its own node, the lag
+    // capacitor XCC, and the follower's gate to GATE
+    parameter real A0 = 340.06,
+    parameter real EA_HEADROOM = 0.701748,
+    parameter real TAU_O = 3.89354e-10,
+    parameter real TAU_C = 2.17919e-08,
+    parameter real TAU_F = 9.53772e-10,
+
+    // the lag network's node NC, in the same units: its wiring and junctions, and the gate
+    // capacitance of the lag channel XMRC, which couples NC to PD while the channel conducts
+    parameter real TAU_N = 3.24065e-10,
+    parameter real TAU_G = 2.00331e-09,
 
     // mirror-stage diode (its Vsg against the load, EKV in load-current units), and the lag
-    // network's channel XMRC on the same Vsg: conductance scale over the amplifier's gm, threshold
+    // network's channel XMRC on the same Vsg, EKV: zero-Vds conductance scale over the
+    // amplifier's gm, threshold, its own slope factor
     parameter real IS_D = 0.00161197,
-    parameter real IB_D = 0.00143368,
-    parameter real VT_D = 0.655888,
-    parameter real G_LAG = 0.00292874,
-    parameter real VT_LAG = 0.633,
+    parameter real IB_D = 0.00132824,
+    parameter real VT_D = 0.655705,
+    parameter real G_LAG = 0.00366792,
+    parameter real VT_LAG = 0.637,
+    parameter real N_LAG = 1.55,
 
     // gate follower, in load-current units: specific current, pull-up base, threshold,
     // pass-gate capacitance over the pull-up ratio
     parameter real IS_F = 0.00370307,
-    parameter real IB_F = 0.00160774,
-    parameter real VT_F = 0.59677,
-    parameter real CG_EQ = 4.53647e-09,
+    parameter real IB_F = 0.00154749,
+    parameter real VT_F = 0.59604,
+    parameter real CG_EQ = 4.56628e-09,
 
     // amplifier output's floor and the knee over which its output stage compresses onto it;
     // sensed current where the mirror stage clamps it, in load units
-    parameter real VEA_FLOOR = 0.262,
-    parameter real VEA_KNEE = 0.119432,
-    parameter real IP_CLAMP = 0.0842865,
+    parameter real VEA_FLOOR = 0.236,
+    parameter real VEA_KNEE = 0.139427,
+    parameter real IP_CLAMP = 0.0798096,
 
     // ground current: base, share of the pass current, with EN low; output discharge
-    parameter real K_I = 0.00358937,
-    parameter real IQ_BASE = 3.62865e-05,
+    parameter real K_I = 0.00358235,
+    parameter real IQ_BASE = 2.02431e-05,
     parameter real IQ_OFF = 1.16528e-06,
     parameter real G_DIS = 0.000108659
 ) (
@@ -84,19 +93,27 @@ module outpost_rail #(
   real w1, w2;  // the divider's two lag states
   real ua;      // amplifier output before the output stage's floor
   real vea;     // amplifier output
-  real q;       // lag capacitor, ea_out minus NC
+  real nc;      // lag network's node between XCC and XMRC
+  real vpd;     // mirror-stage diode PD, the lag channel's gate
   real vg;      // pass gate
+  real dvg;     // pass gate's change over the last step
   real ip;      // pass current
 
   logic [5:0] pins_reported;
 
   // step-local values
   real beta, stage;
-  real vsg, vsd, xf, xr, gm_p, vsg_d, half, level, g_lag, knee, i_lag, xfol, i_fol, gm_fol, i_cap;
+  real vsg, vsd, xf, xr, gm_p, i_sense, vsg_d, dpd, x_vin, x_nc, i_lag, g_nc, q_vin, q_nc, c_gd;
+  real slope, c_nc, r_nc, vea_last, xfol, i_fol, gm_fol, vg_last, i_cap;
 
   function automatic real ekv(input real x);
     if (x > 60.0) ekv = (x / 2.0) ** 2;
     else ekv = $ln(1.0 + $exp(x / 2.0)) ** 2;
+  endfunction
+
+  // inversion charge from the EKV current, i = q^2 + q
+  function automatic real charge(input real x);
+    charge = ($sqrt(1.0 + 4.0 * ekv(x)) - 1.0) / 2.0;
   endfunction
 
   function automatic real sigmoid(input real x);
@@ -114,12 +131,6 @@ module outpost_rail #(
     else softplus = $ln(1.0 + $exp(x));
   endfunction
 
-  function automatic real tanh(input real x);
-    if (x > 20.0) tanh = 1.0;
-    else if (x < -20.0) tanh = -1.0;
-    else tanh = ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
-  endfunction
-
   function automatic real clamp(input real x, input real low, input real high);
     clamp = x < low ? low : (x > high ? high : x);
   endfunction
@@ -132,8 +143,10 @@ module outpost_rail #(
     w2 = 0.0;
     ua = 0.0;
     vea = 0.0;
-    q = 0.0;
+    nc = 0.0;
+    vpd = 0.0;
     vg = 0.0;
+    dvg = 0.0;
     ip = 0.0;
     ivin = 0.0;
   end
@@ -144,12 +157,14 @@ module outpost_rail #(
       $error("outpost_rail: EN, RANGE or T3..T0 is unknown (%b %b %b)", en, out_range, trim);
     pins_reported = {en, out_range, trim};
 
-    // disabled: gate and amplifier at VIN, lag capacitor empty, discharge on
+    // disabled: gate, amplifier, NC and PD at VIN, discharge on
     if (en !== 1'b1) begin
       ua = vin;
       vea = vin;
-      q = 0.0;
+      nc = vin;
+      vpd = vin;
       vg = vin;
+      dvg = 0.0;
     end
 
     // pass device, forward minus reverse EKV
@@ -168,30 +183,51 @@ module outpost_rail #(
     vfb = beta * (DIV_TZ2 / DIV_TP2 * stage + w2);
 
     if (en === 1'b1) begin
-      // lag channel: XMRC shares the diode's Vsg, conducts linearly near zero Vds and saturates
-      // beyond its knee
-      vsg_d = VT_D + 2.0 * N_P * PHI_T * $ln($exp($sqrt((ip + IB_D) / IS_D)) - 1.0);
-      half = (vsg_d - VT_LAG) / (2.0 * N_P * PHI_T);
-      level = half > 40.0 ? half : $ln(1.0 + $exp(half));
-      g_lag = G_LAG * level * sigmoid(half);
-      knee = PHI_T * level / sigmoid(half);
-      i_lag = g_lag * knee * tanh((vea - vin - q) / knee);
+      // mirror-stage diode on the clamped sense copy; its node PD is the lag channel's gate
+      i_sense = ip < IP_CLAMP ? ip : IP_CLAMP;
+      vsg_d = VT_D + 2.0 * N_P * PHI_T * $ln($exp($sqrt((i_sense + IB_D) / IS_D)) - 1.0);
+      dpd = vin - vsg_d - vpd;
+      vpd = vin - vsg_d;
 
-      // amplifier: its linear output, implicit in its own conductances, then the output stage's
-      // compression onto its floor near GND
-      ua = ua + DT * ((vfb - vref) - (ua - (vin - EA_HEADROOM)) / A0 - i_lag)
-                / (TAU_O + DT * (1.0 / A0 + g_lag));
+      // lag channel XMRC from NC to VIN, forward minus reverse EKV: it saturates when NC falls
+      // below VIN and conducts hard when NC rises above it
+      x_vin = (vsg_d - VT_LAG) / (N_LAG * PHI_T);
+      x_nc = x_vin - (vin - nc) / PHI_T;
+      i_lag = G_LAG * PHI_T * (ekv(x_nc) - ekv(x_vin));
+      g_nc = G_LAG * $sqrt(ekv(x_nc)) * sigmoid(x_nc / 2.0);
+
+      // its gate-to-NC capacitance, EKV, from the inversion charges at both ends: half the gate
+      // at zero Vds in strong inversion, none once NC has pinched the channel off
+      q_vin = charge(x_vin);
+      q_nc = charge(x_nc);
+      c_gd = TAU_G * q_nc * (2.0 * q_nc + 4.0 * q_vin + 3.0) / (3.0 * (q_vin + q_nc + 1.0) ** 2);
+
+      // NC's reply to a step of ea_out through XCC, implicit: NC moves by (TAU_C dvea + r_nc)/c_nc
+      c_nc = TAU_C + TAU_N + c_gd + DT * g_nc;
+      r_nc = c_gd * dpd - DT * i_lag;
+
+      // amplifier: its linear output, implicit in its own conductance and in the loads on ea_out
+      // (XCC against NC, the follower's gate against GATE's last step), through the slope of the
+      // output stage's compression onto its floor near GND
+      slope = sigmoid((ua - VEA_FLOOR) / VEA_KNEE);
+      ua = ua + (DT * ((vfb - vref) - (ua - (vin - EA_HEADROOM)) / A0) + TAU_F * dvg + TAU_C * r_nc / c_nc)
+                / (TAU_O + DT / A0 + slope * (TAU_C + TAU_F - TAU_C * TAU_C / c_nc));
       ua = clamp(ua, VEA_FLOOR - 1.0, vin);
+      vea_last = vea;
       vea = VEA_FLOOR + VEA_KNEE * softplus((ua - VEA_FLOOR) / VEA_KNEE);
       vea = vea > vin ? vin : vea;
-      q = q + DT * i_lag / TAU_C;
+
+      // NC after the swing that ea_out took
+      nc = nc + (TAU_C * (vea - vea_last) + r_nc) / c_nc;
 
       // follower on the gate against the pull-up copy of the pass current; one Newton step
       xfol = (vg - vea - VT_F) / (N_P * PHI_T);
       i_fol = IS_F * ekv(xfol);
       gm_fol = IS_F * $sqrt(ekv(xfol)) * sigmoid(xfol / 2.0) / (N_P * PHI_T);
-      vg = vg + DT * ((ip < IP_CLAMP ? ip : IP_CLAMP) + IB_F - i_fol) / (CG_EQ + DT * (gm_p + gm_fol));
+      vg_last = vg;
+      vg = vg + DT * (i_sense + IB_F - i_fol) / (CG_EQ + DT * (gm_p + gm_fol));
       vg = clamp(vg, 0.0, vin);
+      dvg = vg - vg_last;
       ivin = ip + IQ_BASE + K_I * ip;
     end else begin
       ivin = ip + IQ_OFF;

@@ -38,6 +38,11 @@ module tb_step;
 
     // settle at the base load, then run the step on the transistor bench's time axis
     #(SETTLE * 1e9);
+
+    // start from the operating point, as the transistors do: power-up leaves NC below VIN for long
+    if (dut.nc > VIN + 1e-3 || dut.nc < VIN - 1e-3)
+      $fatal(1, "tb_step: NC is %.4f V from VIN after %.0f us of settling", dut.nc - VIN, SETTLE * 1e6);
+
     for (int index = 0; index * 1e-9 <= STOP; index++) begin
       t = index * 1e-9;
       iload = BASE + SIZE * (t <= START ? 0.0 : (t >= START + EDGE ? 1.0 : (t - START) / EDGE));

@@ -35,23 +35,71 @@ def test_output_conductance():
     assert extract.fit_lambda(vsd, current, 1.0) == pytest.approx(0.04, rel=0.02)
 
 
-def amplifier(freq, gain, tau_o, tau_c, mid_gain):
+def amplifier_nodes(freq, gain=370.0, tau_o=0.4e-9, tau_c=21e-9, tau_f=0.95e-9):
+    """EA = 1 with NC across a lag network and GATE behind a follower pole, and the VY that drives them."""
     s = 2j * math.pi * freq
-    return 1 / (1 / gain + s * tau_o + s * tau_c / (1 + s * mid_gain * tau_c))
+    vea = np.ones_like(s)
+    vnc = s * 6e-6 / (1 + s * 6e-6 * 1.05)
+    vgate = 0.7 / (1 + s / (2 * math.pi * 3e6))
+    vy = 1 / gain + s * tau_o + s * tau_c * (1 - vnc) + s * tau_f * (1 - vgate)
+    return vy, vea, vnc, vgate
 
 
-@pytest.mark.parametrize("mid_gain", [58.0, 416.0])
-def test_amplifier_fit_recovers_gain_and_time_constants(mid_gain):
-    gain, tau_o, tau_c, found = extract.fit_amplifier(FREQ, amplifier(FREQ, 370, 1.2e-9, 65e-9, mid_gain))
-    assert gain == pytest.approx(370, rel=0.01)
-    assert tau_o == pytest.approx(1.2e-9, rel=0.02)
-    assert tau_c == pytest.approx(65e-9, rel=0.02)
-    assert found == pytest.approx(mid_gain, rel=0.02)
+def test_amplifier_fit_recovers_gain_and_capacitances():
+    freq = np.geomspace(100, 3e6, 46)
+    gain, tau_o, tau_c, tau_f = extract.fit_amplifier(freq, *amplifier_nodes(freq))
+    assert gain == pytest.approx(370, rel=1e-6)
+    assert tau_o == pytest.approx(0.4e-9, rel=1e-6)
+    assert tau_c == pytest.approx(21e-9, rel=1e-6)
+    assert tau_f == pytest.approx(0.95e-9, rel=1e-6)
 
 
 def test_amplifier_fit_rejects_an_inverted_transfer():
+    freq = np.geomspace(100, 3e6, 46)
+    vy, vea, vnc, vgate = amplifier_nodes(freq)
     with pytest.raises(extract.ExtractionError):
-        extract.fit_amplifier(FREQ, -amplifier(FREQ, 370, 1.2e-9, 65e-9, 100))
+        extract.fit_amplifier(freq, -vy, vea, vnc, vgate)
+
+
+def test_amplifier_fit_refuses_garbled_or_short_transfers():
+    freq = np.geomspace(100, 3e6, 46)
+    vy, vea, vnc, vgate = amplifier_nodes(freq)
+    vnc[10] = np.nan
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_amplifier(freq, vy, vea, vnc, vgate)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_amplifier(freq, vy, vea, vnc[:-1], vgate)
+
+
+def lag_node(freq, tau_z=6e-6, share_n=0.015, share_g=0.03):
+    """NC for EA = 1 through XCC, with PD following the load at 0.4 behind a 50 ns pole."""
+    s = 2j * math.pi * freq
+    vea = np.ones_like(s)
+    vpd = 0.4 / (1 + s * 50e-9)
+    vnc = s * (vea + share_g * vpd) / (1 / tau_z + s * (1 + share_n + share_g))
+    return vea, vnc, vpd
+
+
+def test_lag_node_fit_separates_its_capacitances():
+    freq = np.geomspace(100, 3e6, 46)
+    tau_z, share_n, share_g = extract.fit_lag_node(freq, *lag_node(freq))
+    assert tau_z == pytest.approx(6e-6, rel=1e-6)
+    assert share_n == pytest.approx(0.015, rel=1e-6)
+    assert share_g == pytest.approx(0.03, rel=1e-6)
+
+
+def test_lag_node_fit_rejects_a_negative_capacitance():
+    freq = np.geomspace(100, 3e6, 46)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_node(freq, *lag_node(freq, share_n=-0.05))
+
+
+def test_lag_node_fit_refuses_a_garbled_node():
+    freq = np.geomspace(100, 3e6, 46)
+    vea, vnc, vpd = lag_node(freq)
+    vpd[3] = np.inf
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_node(freq, vea, vnc, vpd)
 
 
 def test_buffer_pole():
@@ -67,20 +115,47 @@ def test_buffer_pole_rejects_a_rising_gain():
         extract.fit_pole(FREQ, 0.7 * (1 + s / (2 * math.pi * 5e6)))
 
 
-def test_lag_channel_fit_recovers_its_threshold_and_knee():
-    vsg = np.array([0.72, 0.76, 0.86, 0.93, 1.07])
-    conductance = 2.8e-3 * extract.channel(vsg, 0.632, 1.39, PHI_T)[0]
-    scale, threshold = extract.fit_channel(vsg, conductance, 1.39, PHI_T)
-    assert threshold == pytest.approx(0.632, abs=0.002)
-    assert scale == pytest.approx(2.8e-3, rel=0.02)
+def lag_channel(slope=1.55):
+    vsg = np.repeat([0.69, 0.72, 0.79, 0.92, 1.06], 2)
+    vsd = np.tile([0.01, 0.6], 5)
+    x = (vsg - 0.637) / (slope * PHI_T)
+    return vsg, vsd, 4.2e-9 * (extract.ekv(x) - extract.ekv(x - vsd / PHI_T))
 
 
-def test_channel_knee_runs_from_weak_to_strong_inversion():
-    # one thermal voltage deep in weak inversion, half the overdrive over the slope factor in strong
-    shape, knee = extract.channel(np.array([0.0, 2.0]), 1.0, 1.0, PHI_T)
-    assert knee[0] == pytest.approx(PHI_T, rel=1e-3)
-    assert knee[1] == pytest.approx(0.5, rel=0.01)
-    assert shape[1] > 100 * shape[0]
+def test_lag_channel_fit_recovers_its_own_slope():
+    scale, threshold, slope = extract.fit_lag_channel(*lag_channel(), PHI_T)
+    assert threshold == pytest.approx(0.637, abs=0.002)
+    assert slope == pytest.approx(1.55, abs=0.01)
+    assert scale == pytest.approx(4.2e-9, rel=0.03)
+
+
+def test_lag_channel_fit_refuses_bad_probes():
+    vsg, vsd, current = lag_channel()
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_channel(vsg, np.full_like(vsd, 0.01), current, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_channel(vsg, vsd, np.where(vsd > 0.1, 0.0, current), PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_channel(vsg, vsd, current[:-1], PHI_T)
+
+
+def test_lag_channel_fit_refuses_its_grid_end():
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_lag_channel(*lag_channel(slope=3.2), PHI_T)
+
+
+def test_channel_charge_conductance_and_drain_capacitance():
+    x = np.array([-20.0, 1.3, 200.0])
+    level = extract.charge(x)
+    assert level ** 2 + level == pytest.approx(extract.ekv(x), rel=1e-9)
+    step = 1e-6
+    slope = (extract.ekv(x + step) - extract.ekv(x - step)) / (2 * step)
+    assert extract.conductance_shape(x) == pytest.approx(slope, rel=1e-5)
+    # half the gate in strong inversion, nearly none in weak inversion
+    capacitance = extract.drain_capacitance(x)
+    assert capacitance[2] == pytest.approx(0.5, abs=0.005)
+    assert capacitance[0] < 1e-8
+    assert capacitance[0] < capacitance[1] < capacitance[2]
 
 
 def test_follower_fit_reproduces_its_shift():
