@@ -78,6 +78,10 @@ curves: build/gds/ldo_core.gds
 	$(CURVE_SIM) curve_inrush --corner tt,ff_cold --at vdd=3.6 --at range=0,1 --at iload=1e-4,5e-2 --out build/curves/curve_inrush
 	$(CURVE_SIM) curve_noise --corner tt --at range=0,1 --out build/curves/curve_noise
 	$(CURVE_SIM) curve_short --corner tt,ff_cold,ff_hot --at vdd=3.6 --at range=0,1 --out build/curves/curve_short
+	$(CURVE_SIM) curve_wake_sleep --corner tt --at range=0,1 --at iload=1e-4 --at esr=0.01,0.3 --out build/curves/curve_wake_sleep
+	$(CURVE_SIM) curve_ground_split --schematic --corner tt --at range=0,1 --out build/curves/curve_ground_split
+	$(CURVE_SIM) curve_discharge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_discharge
+	$(CURVE_SIM) curve_range --corner tt --at range=0 --at iload=1e-4,1e-3,5e-2 --out build/curves/curve_range
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model
 	python3 doc/curves/plot_curves.py
 
