@@ -48,10 +48,12 @@ XMN5 OUT NCAS F1 GND sg13_hv_nmos w=8u l=1u ng=2
 XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 
 * PMOS load, simple mirror referenced to VIN
-* Short, and at 2 uA, so that its ro holds the DC gain near 340: the loop then keeps its
+* Short, and at 2 uA, so that its ro holds the DC gain near 300: the loop then keeps its
 * margin while the lag network's PMOS is cut off after a large swing of ea_out.
-XMPL1 XD XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
-XMPL2 OUT XD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
+* Its flicker noise sets the output noise; 4 um halves it against 2 um, and a longer
+* device would raise the gain.
+XMPL1 XD XD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
+XMPL2 OUT XD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 
 * EN low: ea_out to VIN so the follower is off; only leakage to overcome with the
 * amplifier's currents off, so near minimum to keep its drain capacitance off ea_out

@@ -109,9 +109,9 @@ ROWS = [
         mos(5, 0.45, "VIN GATE VIN", "ENR ENR"),
         mos(1, 20, "VIN NC", "PD"),
         mos(1, 0.45, "NC VIN", "ENR"),
-        dummy(2, 0.45, "VIN"),
-        mos(2, 0.45, "XD VIN EAOUT", "XD XD"),
-        dummy(2, 0.45, "VIN"),
+        dummy(4, 0.45, "VIN"),
+        mos(4, 0.45, "XD VIN EAOUT", "XD XD"),
+        dummy(4, 0.45, "VIN"),
         mos(1, 0.45, "EAOUT VIN", "ENR"),
     ])],
     # enable inverters; input pair in its own well at TAIL: AABBBBAAAABBBBAA with end dummies
