@@ -399,27 +399,64 @@ XCC, XMRC              50 to 0.1 mA overshoot      lowest phase margin
 =====================  ==========================  =========================
 
 The last line is the circuit kept. A smaller XCC moves the lag zero up to
-the light-load crossover and costs margin at 50 mA, and the aim of 20 mV for
-the 50 to 1 mA release is met at tt, ss_cold and ff_cold but not at the hot
-corners (23 to 28 mV, schematic). Removing the clamp itself would take a
+the light-load crossover and costs margin at 50 mA. With the core extracted
+(signoff run of c592bbd) the 50 to 0.1 mA step overshoots by 8.5 to 25.2 mV,
+and the aim of 20 mV for the 50 to 1 mA release is met at tt, ss_cold and
+ff_cold (12.1 to 17.7 mV) but not at the hot corners (20.5 to 25.5 mV). Removing the clamp itself would take a
 lag resistor that saturates in both directions, for which a PMOS whose gate
 is referred to VIN is no candidate; none was tried.
 
 A leaner amplifier with the lag branch open
 -------------------------------------------
 
-Cause: with the amplifier at a third of its current its DC gain rose from
-about 340 to about 630, because its load mirror's output resistance grows as
-its current falls. With XCC removed from a scratch copy (the state in which
-XMRC is saturated after a large downward swing of ea_out), the loop bench
-gave 15 deg at ff_cold, 5 mA, 1.2 V range, 10 mOhm, against 30 deg for the
-first release's circuit in the same state (schematic).
+Cause: with the amplifier at a third of its current and the load mirror at
+1 uA a side, its DC gain rose from about 340 to about 630, because the load
+mirror's output resistance grows as its current falls. With XCC removed from a
+scratch copy (a harsher stand-in for the state in which XMRC is saturated
+after a large downward swing of ea_out), the loop bench gave 15 deg at
+ff_cold, 5 mA, 1.2 V range, 10 mOhm, against 30 deg for the first release's
+circuit in the same state (schematic). The review found the same by hand
+(doc/design_review.rst, G1).
 
-Fix: none in the circuit. The state lasts only while NC recovers, which the
-smaller XCC shortens five times. A 1 to 5 mA step at ff_cold, 1.2 V range,
-10 mOhm, the case with the least margin in that state, rang for one and a
-half cycles of about 0.3 mV and settled within 2 us (scratch copy of the
-loadstep bench, schematic).
+Fix: the folding sinks carry 4 uA and the load mirror 2 uA a side, which
+holds the DC gain near 300, and the mirror is 4u/0.45u. The loop bench now
+holds NC 1 V below VIN through 1 GH, which leaves XMRC saturated and the lag
+branch open at every frequency of the sweep: at least 57.2 deg over every
+corner, 5 and 50 mA, both ranges (row phase_margin_lag_open, signoff run of
+c592bbd, core extracted). The state lasts only while XMRC's saturated current
+recharges XCC, which the smaller XCC makes five times shorter. A 0.1 to 50 mA
+step at ff_cold, 1.2 V range, 10 mOhm, which passes through it, rang for one
+and a half cycles of about 1 mV (scratch probe of the wake_sleep bench,
+schematic, with the 3 uA sinks).
+
+Output noise against the load mirror's size
+-------------------------------------------
+
+Cause: the load mirror's flicker noise is 85 % of the output noise power at
+1 kHz (curves run of f772da1), and at 2 uA a side in a 2u/0.45u mirror the
+noise was 106.9 and 157.7 uVrms (10 Hz to 100 kHz, tt, 1 mA, 1.2 and 1.8 V
+range), no better than the first release's 104.5 and 154 uVrms.
+
+Fix: 4u/0.45u, which gave 93.9 and 137.8 uVrms (signoff run of c592bbd). The
+runs that chose it, on the extracted core in a scratch copy of the tree:
+
+============  ======================  =====================  =======================
+load mirror   noise, 1.8 V range      margin, NC held 1 V    gain, ff_hot
+============  ======================  =====================  =======================
+2u/0.45u      157.7 uVrms             53.9 deg               49.4 dB, core_gain
+4u/0.45u      137.8 uVrms             57.2 deg               48.6 dB, core_gain
+4u/0.5u       130.5 uVrms             49.0 deg, 3 corners    not read
+4u/0.6u       120.1 uVrms, schematic  not run                55 dB amplifier, tt
+8u/0.45u      121.2 uVrms, schematic  not run                48 dB amplifier, tt
+============  ======================  =====================  =======================
+
+The last two were run with the loop bench's amplifier gain (VFB to ea_out at
+10 Hz, schematic) instead of core_gain, and the three corners of 4u/0.5u are
+tt, ss_cold and ff_cold.
+
+A longer mirror raises the DC gain and costs the margin with NC held, and a
+wider one at 0.45 um takes the core's gain below the 48 dB of core_gain, so
+the aim of 100 uVrms in the 1.8 V range is not reached.
 
 Model: the lag channel's capacitance taken for ea_out's
 -------------------------------------------------------

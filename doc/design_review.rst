@@ -6,10 +6,14 @@ second set of cases was read from the plan and the specification later (R and
 C rows). The first circuit was then reviewed on its runs (L rows), and the
 compensation scheme that replaced its adaptive amplifier gain was reviewed by
 hand from the specification, its plan and the README before it was kept
-(D rows). The table keeps each finding that held, what was done about it, and
-the test or run that covers it now. Severity is the review's. R and C figures
-are from the schematic in the CI run of commit d506abc; L and D figures name
-their own runs.
+(D rows). The first release was reviewed on its runs and the plan after it by
+hand (F and P rows), and the lean amplifier bias of doc/light_load_bias.rst
+was reviewed by hand from the specification, that plan and the README before
+it was built (G rows). The table keeps each finding that held, what was done
+about it, and the test or run that covers it now. Severity is the review's. R
+and C figures are from the schematic in the CI run of commit d506abc; the
+other rows name their own runs. "Signoff run of c592bbd" is `signoff run
+signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +160,118 @@ their own runs.
      - Row pin_shift holds the change from rail levels to 0.05 %. A bypassed regeneration of T0 in both trees moved the output by only 0.0047 % at ff_hot (schematic, scratch run), so no planted fault relies on it.
      - project row pin_shift
 
+   * - F1
+     - Return to sleep: 50 to 0.1 mA lifts the output up to 42 mV (ss_hot, 1.8 V range) and keeps it more than 1 % high for up to 240 us; 50 to 1 mA overshoots 22 to 38 mV where the first circuit gave 0.6 mV.
+     - major
+     - Cause found: on a release XCC pushes NC above VIN, where XMRC conducts with NC as its source and its drain junction clamps, so ea_out climbs only at the amplifier's current into XCC (doc/design_failures.rst). XCC is now 0.94 pF. Signoff run of c592bbd: 50 to 0.1 mA at most 25.2 mV, back within 1 % in at most 102 us; 50 to 1 mA 12.1 to 25.5 mV, so the 20 mV aim is missed at the hot corners (signoff/pending). 0.1 to 50 mA at most 23.1 mV.
+     - project rows wake_undershoot, wake_settling, sleep_overshoot, sleep_settling (printed) and release_overshoot (stretch, 20 mV aim), every corner, both ranges
+   * - F2
+     - Ground current 37.3 uA at 0.1 mA (tt) against the 25 uA stretch.
+     - serious
+     - The amplifier runs on 7.5 uA instead of 27 uA (doc/light_load_bias.rst). Signoff run of c592bbd: 21.2 uA at tt, 19.2 to 22.1 uA over the corners.
+     - ground_current, ground_current_stretch (tt); project row ground_current_corners (every corner, at most 40 uA)
+   * - F3
+     - No current limit or soft start: 903 mA into 0.1 Ohm at ff_cold, 3.6 V; 1031 mA at enable.
+     - serious
+     - Open. It is the next step of the work (protection), on this core.
+     - datasheet, absolute maximum ratings (curves run)
+   * - F4
+     - Brown-out to 1.2 V in the 1.8 V range drives 96.7 mA back into VIN, and the model clamps the reverse path.
+     - serious
+     - Open, with the lockout of the protection step; reverse blocking later.
+     - none yet
+   * - F5
+     - A 10 us supply ramp with EN tied to VIN stops ngspice near VIN = 0.6 V at tt and ff_cold.
+     - major
+     - Open, with the soft start and lockout of the protection step.
+     - none yet
+   * - F6
+     - Output noise 104.5 and 154 uVrms (10 Hz to 100 kHz, tt, 1 mA), from the load mirror's flicker noise; no row.
+     - minor
+     - The load mirror is 4u/0.45u at 2 uA (was 2u/0.45u at 4 uA). Signoff run of c592bbd: 93.9 and 137.8 uVrms, so the 100 uVrms aim in the 1.8 V range is not met; a larger mirror raises the DC gain, which G1 bounds.
+     - project rows noise_total and noise_density (printed, tt, both ranges)
+   * - F7
+     - A floating EN, RANGE or T pin has no default.
+     - minor
+     - Open, with the protection step (EN default off).
+     - none yet
+   * - F8
+     - The datasheet claims loads below 0.1 mA, does not say how RANGE is changed, and omits the discharge device's current from an output that another supply holds.
+     - minor
+     - doc/datasheet.rst states only the loads that were run, the fall time after a RANGE change with EN high and how to change RANGE, and the discharge current (curves run).
+     - datasheet; curve_range and curve_discharge of `make curves`
+   * - P1
+     - A soft start that stops abruptly at VREF leaves an overshoot that only the load discharges.
+     - serious
+     - Open, for the soft start of the protection step. The smaller XCC of this revision shortens the return (F1).
+     - none yet
+   * - P2
+     - A VREF-referenced lockout trips on the gate_low bench; a Vth-referenced one moves above the dropout point at ss_cold.
+     - serious
+     - Open, for the lockout of the protection step.
+     - none yet
+   * - P3
+     - A gate and well at max(VIN, VOUT) is defeated by the PMOS devices on GATE.
+     - serious
+     - Open, for the later reverse-blocking step.
+     - none yet
+   * - P4
+     - A ramp from 0 after EN pulls a charged output down, and a slow supply ramp spends the ramp before the lockout releases.
+     - serious
+     - Open, for the soft start of the protection step.
+     - none yet
+   * - P5
+     - The first release's CPU time holds only on a fast machine, and new rows add 80 to 110 CPU-minutes.
+     - serious
+     - The new rows of this revision are short runs (wake_sleep 30 runs, loop with NC held 20, noise 2, iq 8 more); their CPU time is in the README.
+     - measured wall time and CPU minutes of .ci/run in README.md
+   * - P6
+     - Folding sinks that follow a load-tracking tail add an offset that grows with the load.
+     - minor
+     - Not applicable: the tail of this revision is fixed, and the lean bias comes from smaller ratios of IBIAS.
+     - phase_margin_mismatch, trim rows
+   * - P7
+     - The ground-current table had no line for protection (2 to 4 uA).
+     - minor
+     - 21.2 uA at tt leaves 3.8 uA of the 25 uA stretch for the protection step.
+     - ground_current_stretch
+   * - P8
+     - In a hard short the sense drain cannot follow VOUT, and the soft-start peak falls inside the limit window.
+     - minor
+     - Open, for the current limit of the protection step.
+     - none yet
+   * - P9
+     - A limit on GATE must out-pull the follower; one on ea_out acts through the lag network's slow node.
+     - minor
+     - Open, for the current limit of the protection step.
+     - none yet
+   * - P10
+     - A cross-coupled well selector floats the well near the dropout point.
+     - minor
+     - Open, for the later reverse-blocking step.
+     - none yet
+   * - G1
+     - With XMRC saturated after a large fall of ea_out the lag branch is open, and at a DC gain of 630 the margin there falls to a few degrees (hand estimate at tt, 5 mA, 1.2 V range); no row sees this state, because NC sits at VIN in every operating point.
+     - serious
+     - The load mirror runs at 2 uA, which holds the DC gain near 300, as the first release's was held near 340. The loop bench holds NC 1 V below VIN through 1 GH (lagdrop = 1) and fails if the hold carries no current. Signoff run of c592bbd: at least 57.2 deg. A 0.1 to 50 mA step at ff_cold, which passes through this state, rings for one and a half cycles of about 1 mV (scratch probe of the wake_sleep bench, schematic).
+     - project row phase_margin_lag_open (5 and 50 mA, 10 mOhm, every corner, both ranges, at least 45 deg)
+   * - G2
+     - The margin was quoted from schematic runs, while the rows judge the extracted core, and wiring on ea_out costs more with the larger XMRC.
+     - major
+     - The layout was redrawn (ea_out 25 fF and NC 21 fF of wiring, against 34 and 49 fF before). Signoff run of c592bbd, core extracted: lowest margin 63.7 deg, 67.2 deg over the 12 mismatch samples.
+     - phase_margin, phase_margin_mismatch
+   * - G3
+     - At ff_cold and 3.6 V the start-up may overshoot past the 3 % stretch, because ea_out rises on 3 uA against XCC.
+     - major
+     - Checked on the runs: at most 1.55 % (signoff run of c592bbd, ff_cold, 1.2 V range).
+     - startup_overshoot and startup at every corner
+   * - G4
+     - 2 uA a side cannot give the 50 uS the plan quoted for the pair; about 41 uS at tt and 31 uS hot.
+     - minor
+     - The plan now gives the pair's gm as about 45 uS at tt, and the loop and step figures come from the runs.
+     - loop and wake_sleep benches at every corner
+   * - G5
+     - The plan's text on the return to sleep did not add up (50 mA for 3 to 5 us would be 150 to 250 mV).
+     - minor
+     - The text now says that the excess current falls as ea_out climbs, and gives the measured figures.
+     - doc/light_load_bias.rst; wake_sleep bench

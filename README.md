@@ -9,18 +9,23 @@ A 4-bit code (T3..T0) trims the output in 0.5 % steps from -4 % to +3.5 %.
 Its gate buffer is biased adaptively. A sense PMOS beside the pass device
 carries Io/1000, and a mirror stage returns 1.5 x (Isense + 2 uA) as the
 pull-up current of a PMOS source follower on the pass gate, so the ground
-current is Iq = K_I x Io + Iq,base with K_I of about 1/277 (CI run of
-d3aae92, core extracted). The buffer burns little while the domain sleeps and
-pulls the gate down through its own channel when the load steps up.
+current is Iq = K_I x Io + Iq,base with K_I of about 1/278 (signoff run of
+c592bbd, core extracted). The buffer burns little while the domain sleeps and
+pulls the gate down through its own channel when the load steps up. The error
+amplifier runs on 4 uA of tail current and 7.5 uA in all, so the whole macro
+draws 21.2 uA at 0.1 mA (tt, 1.8 V range); doc/light_load_bias.rst gives the
+bias and where each microamp goes.
 
 The loop is compensated by the output capacitor and a lag network on the
-error amplifier's output: a 5 pF cap_cmim in series with a PMOS at zero Vds
-(XMRC) whose gate is the mirror stage's diode node, so its resistance falls
-from 5 MOhm at 0.1 mA to 0.7 MOhm at 50 mA (tt, schematic operating point)
-and the amplifier's mid-band gain falls with the load. No DC current flows in
-the network, so it adds no offset, and the amplifier carries no
-load-dependent current. The amplifier's own DC gain is about 340 (same
-source). doc/loop_hand_calculation.rst gives the numbers.
+error amplifier's output: a 0.94 pF cap_cmim (XCC) in series with a 1u/20u
+PMOS at zero Vds (XMRC) whose gate is the mirror stage's diode node, so its
+resistance falls as the load rises and the amplifier's mid-band gain falls
+with it. No DC current flows in the network, so it adds no offset, and the
+amplifier carries no load-dependent current. The amplifier's own DC gain is
+290 to 312 from 0.1 to 50 mA (model bench log, tt, 1.2 V range, signoff run
+of c592bbd). doc/loop_hand_calculation.rst derives the scheme on the first
+release's values (5 pF, 1u/12u), and doc/light_load_bias.rst gives this
+revision's.
 
 The static pins EN, RANGE and T3..T0 are regenerated on VIN by three
 inverters each, so CMOS levels referred to VIN work (high from 0.7 x VIN, low
@@ -52,7 +57,7 @@ simulated from their schematics.
  VFB ───────(+) │ folded   │   │    │PMOS source│◄──┐   │ MP 5 mm/0.45   ├──┬── VOUT
  IBIAS 1 uA ───►│ cascode  │   │    │follower   │   │   │ MS 5 um/0.45   │  │
  EN ──►regen ──►│ + bias   │   │    └───────────┘   │   │ XMDIS to GND   │  │
-                │ + enable │  XCC 5 pF              │   └──────┬────┬────┘  │
+                │ + enable │  XCC 0.94 pF           │   └──────┬────┬────┘  │
                 └────┬─────┘   │    ┌───────────┐   │ pull-up  │    │OFF    │
                      │         └─NC─┤ldo_mirror ├───┘          │SENSE=Io/1000
                      └─────IBUF────►│ XMRC (PD) │◄─────────────┘            │
@@ -68,62 +73,73 @@ simulated from their schematics.
 
 ## Results
 
-The figures below come from the CI run of commit b905cb8 on a clean clone
-(`signoff run signoff/outpost_rail.toml` inside `.ci/run`, 2026-12-25); every
-row that the earlier runs of d3aae92 and 70fe531 also had gave the same
-figure. The core is the extracted layout (C only) and the pass device,
-divider and mux are schematics; signoff labels such mixed runs "on the
-schematic". The model_agreement row compares the real-number model, with
-its parameters from the model bench's block runs at the same corner, against
-the transistors. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst),
-gives minimum, typical and maximum for each figure and the curves. The tt column
-is the worst value at the typical corner, the next column the worst over the
-five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold
-12 mismatch samples at each corner.
+The figures below come from `signoff run signoff/outpost_rail.toml` on the
+tree of commit c592bbd (2026-12-25), whose verdict was SIGNOFF PASS. The core
+is the extracted layout (C only) and the pass device, divider and mux are
+schematics; signoff labels such mixed runs "on the schematic". The
+model_agreement row compares the real-number model, with its parameters from
+the model bench's block runs at the same corner, against the transistors. The
+datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives minimum, typical
+and maximum for each figure and the curves. The tt column is the worst value
+at the typical corner, the next column the worst over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold 12 mismatch samples
+at each corner.
 
 | row | limit | tt | worst, every corner | status |
 |---|---|---|---|---|
-| function_tt, output error at code 8 | at most 1.5 % | 0.54 % | 0.54 % (tt only) | met |
-| function, output error at code 8 | at most 3 % | 0.54 % | 0.65 % (ss_hot) | met |
-| trim_error, error after trim | at most 1.5 % | 0.48 % | 0.61 % (ss_hot) | met |
-| untrimmed_error, error before trim | printed | 1.51 % | 1.82 % (ff_hot) | printed |
-| phase_margin | at least 45 deg | 74.3 deg | 72.2 deg (ff_cold, 5 mA) | met |
-| undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 13.7 mV | 18.3 mV (ss_hot) | met |
+| function_tt, output error at code 8 | at most 1.5 % | 0.73 % | 0.73 % (tt only) | met |
+| function, output error at code 8 | at most 3 % | 0.73 % | 0.90 % (ss_hot) | met |
+| trim_error, error after trim | at most 1.5 % | 0.59 % | 0.76 % (ss_hot) | met |
+| untrimmed_error, error before trim | printed | 2.00 % | 2.25 % (ss_hot) | printed |
+| phase_margin | at least 45 deg | 67.0 deg | 63.7 deg (ff_cold, 50 mA) | met |
+| undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 15.3 mV | 21.1 mV (ss_hot) | met |
 | settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
-| dropout at 50 mA, 1.8 V | at most 800 mV | 453 mV | 611 mV (ss_cold) | met |
-| gate_low at 2.6 V, 50 mA | at most 1.3 V | judged at ss_cold only | 1.07 V (ss_cold) | met |
-| psrr at 1 kHz, 1 mA | at least 50 dB | 67.2 dB | 66.7 dB (ff_cold) | met |
-| ground_current at 100 uA | at most 40 uA | 37.3 uA | tt only | met |
-| ground_current_stretch | at most 25 uA | 37.3 uA | tt only | missed (stretch) |
-| startup to 1 % | at most 200 us | 4.8 us | 14.0 us (ss_hot) | met |
-| startup_fast | at most 50 us | 4.8 us | 14.0 us | met (stretch) |
-| startup_overshoot | at most 3 % | 0.00003 % | 0.72 % (ff_cold) | met (stretch) |
-| model_agreement, the model's undershoot against the transistors' (1 to 50 mA, 300 mOhm) | at most 15 % | 9.0 % | 9.8 % (ss_cold, 1.2 V range) | met |
-| core_area | printed | 13,856 um2 | | printed (stretch) |
-| phase_margin_mismatch (project), 12 samples, 1 to 20 mA | at least 45 deg | 73.2 deg | tt only | met |
-| pin_levels (project), pins at 0.7 and 0.3 x VIN | at most 3 % | 0.54 % | 0.65 % (ss_hot) | met |
-| pin_shift (project), change from rail-level pins | at most 0.05 % | 0.0003 % | 0.0004 % | met |
+| dropout at 50 mA, 1.8 V | at most 800 mV | 438 mV | 594 mV (ss_cold) | met |
+| gate_low at 2.6 V, 50 mA | at most 1.3 V | judged at ss_cold only | 1.04 V (ss_cold) | met |
+| psrr at 1 kHz, 1 mA | at least 50 dB | 65.2 dB | 61.9 dB (ff_hot) | met |
+| ground_current at 100 uA | at most 40 uA | 21.2 uA | tt only | met |
+| ground_current_stretch | at most 25 uA | 21.2 uA | tt only | met (stretch) |
+| startup to 1 % | at most 200 us | 4.6 us | 13.2 us (ss_hot) | met |
+| startup_fast | at most 50 us | 4.6 us | 13.2 us | met (stretch) |
+| startup_overshoot | at most 3 % | 0.18 % | 1.55 % (ff_cold) | met (stretch) |
+| model_agreement, the model's undershoot against the transistors' (1 to 50 mA, 300 mOhm) | at most 15 % | 0.67 % | 2.66 % (ss_hot, 1.8 V range) | met |
+| core_area | printed | 10,838 um2 | | printed (stretch) |
+| ground_current_corners (project), 0.1 mA | at most 40 uA | 21.2 uA | 22.1 uA (ff_hot) | met |
+| wake_undershoot (project), 0.1 to 50 mA in 200 ns | at most 120 mV | 16.7 mV | 23.1 mV (ss_hot) | met |
+| wake_settling (project), to 1 % of the 50 mA output | at most 10 us | 0 us | 0 us | met |
+| sleep_overshoot (project), 50 to 0.1 mA in 200 ns | at most 60 mV | 17.5 mV | 25.2 mV (ss_hot) | met |
+| sleep_settling (project), back within 1 % | printed | 33.5 us | 102 us (ss_hot) | printed |
+| release_overshoot (project), 50 to 1 mA, 10 mOhm | at most 20 mV, aim | 17.7 mV | 25.5 mV (ss_hot) | missed (stretch, signoff/pending) |
+| noise_total (project), 10 Hz to 100 kHz, 1 mA | printed | 93.9 / 137.8 uVrms | tt only | printed |
+| noise_density (project), 1 kHz, 1 mA | printed | 826 / 1237 nV/rtHz | tt only | printed |
+| phase_margin_mismatch (project), 12 samples, 1 to 20 mA | at least 45 deg | 67.2 deg | tt only | met |
+| phase_margin_lag_open (project), NC held 1 V below VIN, 5 and 50 mA | at least 45 deg | 61.0 deg | 57.2 deg (ff_cold, 5 mA) | met |
+| pin_levels (project), pins at 0.7 and 0.3 x VIN | at most 3 % | 0.73 % | 0.90 % (ss_hot) | met |
+| pin_shift (project), change from rail-level pins | at most 0.05 % | 0.0002 % | 0.0004 % | met |
 | shutdown (project), VOUT with EN low, no load | at most 50 mV | 0.008 mV | 5.2 mV (ff_hot) | met |
-| trim_codes (project), every code against its step | at most 0.25 % | 0.13 % | tt only | met |
-| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.018 % | 0.024 % | met |
+| trim_codes (project), every code against its step | at most 0.25 % | 0.12 % | tt only | met |
+| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.0002 % | 0.0004 % | met |
 | tap_ratio (project), divider and mux | at most 0.05 % | 0.002 % | 0.016 % | met |
-| ground_slope (project), K_I from the model bench's block runs | 2800 to 4400 ppm | 3589 to 3641 ppm | tt only | met |
+| ground_slope (project), K_I from the model bench's block runs | 2800 to 4400 ppm | 3582 to 3633 ppm | tt only | met |
 
-The core's own configuration, `signoff/ldo_core.toml`, passed in the same CI
-run with SIGNOFF PASS: DRC, LVS, C extraction, the row core_gain (DC gain
-from VFB to GATE, at least 48 dB) at tt, ss_cold and ff_hot, the area, and
-its planted layout fault.
+Two figures are given as 1.2 V / 1.8 V range. The core's own configuration,
+`signoff/ldo_core.toml`, passed on the same tree with SIGNOFF PASS: DRC, LVS,
+C extraction, the row core_gain (DC gain from VFB to GATE, at least 48 dB;
+48.6 to 50.3 dB at tt, ss_cold and ff_hot), the area, and its planted layout
+fault.
 
-The iq bench also prints the ground current against load at tt: 36.6, 40.6,
-75.1 and 215.3 uA at 0.1, 1, 10 and 50 mA in the 1.2 V range, which gives
-K_I = 1/279 and Iq,base = 36.2 uA (37.3, 41.5, 76.7, 218.6 uA and 1/275 in
+The iq bench also prints the ground current against load at tt: 20.5, 24.5,
+59.0 and 198.5 uA at 0.1, 1, 10 and 50 mA in the 1.2 V range, which gives
+K_I = 1/280 and Iq,base = 20.1 uA (21.2, 25.4, 60.6, 201.8 uA and 1/276 in
 the 1.8 V range). These include the 1 uA of IBIAS and the current of its
-20 MOhm, which the benches feed from VIN behind the ammeter. With EN low the
-supply current is 1.17 uA at tt and 1.80 uA at ff_hot, the 1 uA of IBIAS
-included. Enabling the output draws a peak of 624 mA from VIN into the 1 uF
-at tt and 3.3 V, and 1031 mA at ff_cold and 3.6 V (`make curves`, benches
-curve_startup and curve_inrush), because the macro has no soft start or
-current limit. An output short at 3.6 V draws 906 mA at ff_cold (curve_short).
+20 MOhm, which the benches feed from VIN behind the ammeter. At the dropout
+bench's 1 % point (50 mA, 1.8 V range) the ground current is 201 to 239 uA
+over the corners. With EN low the supply current is 1.17 uA at tt and
+1.80 uA at ff_hot, the 1 uA of IBIAS included. Enabling the output draws a
+peak of 605 mA from VIN into the 1 uF at tt and 3.3 V, and 989 mA at ff_cold
+and 3.6 V (startup bench), because the macro has no soft start or current
+limit. An output short at 3.6 V draws 927 mA at ff_cold (curve_short of
+`make curves`).
 
 ## Set-up and commands
 
@@ -216,8 +232,9 @@ joins the two ends.
 
 ![ldo_core layout, generated by layout/ldo_core.py](layout/ldo_core.png)
 
-The core measures 85.3 x 162.5 um (13,856 um2) and holds 715 fF of extracted
-wiring. Six rows of PCells sit above the 5 pF capacitor, each with a
+The core measures 85.95 x 126.10 um (10,838 um2) and holds 697 fF of
+extracted wiring, 25 fF of it on ea_out and 21 fF on NC (`signoff extract` of
+commit c592bbd). Six rows of PCells sit above the 0.94 pF capacitor, each with a
 substrate or well tie strip along its length, and every gate and diffusion
 runs on Metal2 tracks to a column of Metal3 buses on the right. The input pair
 is common-centroid with dummies, and the folding sinks, load mirror, sense
