@@ -50,8 +50,8 @@ XMN6 XD NCAS F2 GND sg13_hv_nmos w=8u l=1u ng=2
 * PMOS load, simple mirror referenced to VIN
 * Short, and at 2 uA, so that its ro holds the DC gain near 300: the loop then keeps its
 * margin while the lag network's PMOS is cut off after a large swing of ea_out.
-* Its flicker noise sets the output noise; 4 um halves it against 2 um, and a longer
-* device would raise the gain.
+* Its flicker noise sets the output noise; 4 um cuts that noise power by about 30 %
+* against 2 um, and a longer device would raise the gain.
 XMPL1 XD XD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 XMPL2 OUT XD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 

@@ -427,7 +427,7 @@ c592bbd, core extracted). The state lasts only while XMRC's saturated current
 recharges XCC, which the smaller XCC makes five times shorter. A 0.1 to 50 mA
 step at ff_cold, 1.2 V range, 10 mOhm, which passes through it, rang for one
 and a half cycles of about 1 mV (scratch probe of the wake_sleep bench,
-schematic, with the 3 uA sinks).
+schematic, with the first lean bias of 3 uA sinks and 1 uA load branches).
 
 Output noise against the load mirror's size
 -------------------------------------------

@@ -101,9 +101,10 @@ gives the runs behind the choice of XCC.
 Noise
 -----
 
-The flicker noise of the load mirror sets the output noise (85 % of the power
-at 1 kHz with a 2u/0.45u mirror, curves run of the circuit of f772da1). A
-wider mirror halves its share; a longer one would raise the DC gain that the
+The flicker noise of the load mirror sets the output noise: 85 % of the power
+at 1 kHz with a 2u/0.45u mirror (curves run of the circuit of f772da1) and
+79 % with the 4u/0.45u mirror kept (curves run of c592bbd), whose own noise
+power is about 30 % lower. A longer mirror would raise the DC gain that the
 lag-open state bounds.
 
 Results

@@ -67,3 +67,12 @@ At 0.1 mA the crossover is A_m A_f beta gm_p / (2 pi C_L) = 180 x 0.93 x 0.5 x
 2.5 mS / (2 pi x 1 uF) = 33 kHz, five times the lag zero, so the network costs
 about 11 deg there. The loop bench gives 33 kHz and 82 deg at tt, extracted
 (same run).
+
+This revision
+-------------
+
+The lean amplifier of doc/light_load_bias.rst keeps the scheme with a
+0.94 pF XCC and a 1u/20u XMRC, and its pair's gm is 42 to 45 uS at tt (model
+bench log). The loop bench gives a lowest margin of 63.7 deg (ff_cold, 50 mA,
+1.2 V range, 10 mOhm) and 67.0 deg at tt, with the core extracted (signoff
+run of c592bbd). The tables above are the first release's.

@@ -26,32 +26,32 @@ module outpost_rail #(
     parameter real DIV_TP2 = 9.90773e-09,
 
     // pass device, EKV: specific current, threshold, slope factor, output conductance per A
-    parameter real IS_P = 0.000811075,
+    parameter real IS_P = 0.000811053,
     parameter real VT_P = 0.578,
     parameter real N_P = 1.39,
-    parameter real LAMBDA_P = 0.0390818,
+    parameter real LAMBDA_P = 0.0390954,
 
     // error amplifier, normalised to its transconductance: DC gain, output level below VIN at
     // zero input, and the capacitances on ea_out as time constants: its own node, the lag
     // capacitor XCC, and the follower's gate to GATE
-    parameter real A0 = 340.06,
-    parameter real EA_HEADROOM = 0.701748,
-    parameter real TAU_O = 3.89354e-10,
-    parameter real TAU_C = 2.17919e-08,
-    parameter real TAU_F = 9.53772e-10,
+    parameter real A0 = 303.727,
+    parameter real EA_HEADROOM = 0.645806,
+    parameter real TAU_O = 4.06395e-10,
+    parameter real TAU_C = 2.17066e-08,
+    parameter real TAU_F = 9.50809e-10,
 
     // the lag network's node NC, in the same units: its wiring and junctions, and the gate
     // capacitance of the lag channel XMRC, which couples NC to PD while the channel conducts
-    parameter real TAU_N = 3.24065e-10,
-    parameter real TAU_G = 2.00331e-09,
+    parameter real TAU_N = 3.23249e-10,
+    parameter real TAU_G = 1.99327e-09,
 
     // mirror-stage diode (its Vsg against the load, EKV in load-current units), and the lag
     // network's channel XMRC on the same Vsg, EKV: zero-Vds conductance scale over the
     // amplifier's gm, threshold, its own slope factor
     parameter real IS_D = 0.00161197,
     parameter real IB_D = 0.00132824,
-    parameter real VT_D = 0.655705,
-    parameter real G_LAG = 0.00366792,
+    parameter real VT_D = 0.655703,
+    parameter real G_LAG = 0.00365354,
     parameter real VT_LAG = 0.637,
     parameter real N_LAG = 1.55,
 
@@ -59,18 +59,18 @@ module outpost_rail #(
     // pass-gate capacitance over the pull-up ratio
     parameter real IS_F = 0.00370307,
     parameter real IB_F = 0.00154749,
-    parameter real VT_F = 0.59604,
-    parameter real CG_EQ = 4.56628e-09,
+    parameter real VT_F = 0.596039,
+    parameter real CG_EQ = 4.56582e-09,
 
     // amplifier output's floor and the knee over which its output stage compresses onto it;
     // sensed current where the mirror stage clamps it, in load units
-    parameter real VEA_FLOOR = 0.236,
-    parameter real VEA_KNEE = 0.139427,
-    parameter real IP_CLAMP = 0.0798096,
+    parameter real VEA_FLOOR = 0.226,
+    parameter real VEA_KNEE = 0.150647,
+    parameter real IP_CLAMP = 0.0798097,
 
     // ground current: base, share of the pass current, with EN low; output discharge
-    parameter real K_I = 0.00358235,
-    parameter real IQ_BASE = 2.02431e-05,
+    parameter real K_I = 0.00358246,
+    parameter real IQ_BASE = 2.02418e-05,
     parameter real IQ_OFF = 1.16528e-06,
     parameter real G_DIS = 0.000108659
 ) (

@@ -161,38 +161,22 @@ On a fresh machine:
 | `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
 | `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
 | `make model` | lints `model/outpost_rail.sv` with Verilator and runs its self-checking testbench in Icarus; part of `make ci` |
-| `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`) and the model bench at tt on the extracted core, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (5 min 39 s on 3 cores for commit 4413e00, which redrew every committed PNG byte for byte) |
+| `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`, the core extracted except for the branch-current split, which reads the schematic's devices) and the model bench at tt, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (7 min 1 s on 3 cores for the circuit of c592bbd) |
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-19 min 57 s (commit a354b55, 2026-12-25, empty HOME; spec check 1054 s,
-planted faults 65 s), with the same figures as the runs of b905cb8 and
-95f406b (20 min 36 s). That
-earlier run of the same checks took 30 min 9 s (spec check 1624 s), so the
-machine's wall time varies by a third from run to run. The model bench adds
-ten runs of 73 to 119 s each (block runs, the model in Icarus and the
-transistors' load step). Before the model, on commit d3aae92, CI took
-25 min 54 s. The spec check of
-`signoff run signoff/outpost_rail.toml` took 1506 s of it, and the three
-slowest benches were trim (60 samples, about 5200 CPU-seconds, 87 s a sample),
-loop (172 runs, about 3300 CPU-seconds) and startup (20 runs, about
-1300 CPU-seconds). `signoff/ldo_core.toml` took under 30 s. A second
-clean-clone run, of commit 70fe531 (documents, the crossing configuration and
-one test merged with another), took 28 min 30 s and gave the same figures. The lock check
-compared 2 of 2 locked files and passed. The verdict of the regulator's
-configuration in the run of b905cb8 is `SIGNOFF PASS outpost_rail: 3 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every
-binding row met and both planted circuit faults caught; the stretch row
-ground_current_stretch is missed and gates nothing.
+@@CITIME@@
 
 The release run, `signoff run signoff/outpost_rail.toml --release` in the
-working tree of commit c3f0d6d (2026-12-25, 23 min 21 s, spec check 1334 s),
-ended with the line
+working tree of commit 72599ae (2026-12-25, 11 min 9 s, spec check 621 s,
+planted faults 47 s, figures identical to the signoff run of c592bbd), ended
+with the line
 
     SIGNOFF PASS outpost_rail: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 Nothing of the specification is open. `signoff/pending` holds one project
-row, the missed stretch ground current, which signoff does not judge.
+row, the missed 20 mV aim of the stretch row release_overshoot, which gates
+nothing.
 
 ## Ports
 
