@@ -253,7 +253,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - G1
      - With XMRC saturated after a large fall of ea_out the lag branch is open, and at a DC gain of 630 the margin there falls to a few degrees (hand estimate at tt, 5 mA, 1.2 V range); no row sees this state, because NC sits at VIN in every operating point.
      - serious
-     - The load mirror runs at 2 uA, which holds the DC gain near 300, as the first release's was held near 340. The loop bench holds NC 1 V below VIN through 1 GH (lagdrop = 1) and fails if the hold carries no current. Signoff run of c592bbd: at least 57.2 deg. A 0.1 to 50 mA step at ff_cold, which passes through this state, rings for one and a half cycles of about 1 mV (scratch probe of the wake_sleep bench, schematic).
+     - The load mirror runs at 2 uA, which holds the DC gain near 300, as the first release's was held near 340. The loop bench holds NC 1 V below VIN through 1 GH (lagdrop = 1) and fails if the hold carries no current. Signoff run of c592bbd: at least 57.2 deg over the corners; 59.3 deg or more over 12 mismatch samples at tt (doc/crossings.rst). A 0.1 to 50 mA step at ff_cold, which passes through this state, rings for one and a half cycles of about 1 mV (scratch probe of the wake_sleep bench, schematic).
      - project row phase_margin_lag_open (5 and 50 mA, 10 mOhm, every corner, both ranges, at least 45 deg)
    * - G2
      - The margin was quoted from schematic runs, while the rows judge the extracted core, and wiring on ea_out costs more with the larger XMRC.
