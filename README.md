@@ -237,7 +237,7 @@ input pair's drains in the script, and LVS catches it.
 | `layout/` | `ldo_core.py`, which draws the core, and its picture |
 | `signoff/` | the configurations of the regulator and the core, the locked limits and the list of open items |
 | `tests/` | unit tests, their cases, and planted faults (`tests/faults/`) |
-| `doc/` | datasheet, production trim procedure, design review table, loop calculation, design failure notes, crossing-corner and mismatch records; `doc/curves/` holds the curve configuration, the plot script and its PNGs |
+| `doc/` | datasheet, production trim procedure, design review table, light-load bias, loop calculation, design failure notes, crossing-corner and mismatch records; `doc/curves/` holds the curve configuration, the plot script and its PNGs |
 | `review/` | the crossing-corner configuration |
 
 The packages the project uses are all installed by name from the machine's
