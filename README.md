@@ -165,7 +165,15 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use, then `make ci`: regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-@@CITIME@@
+12 min 25 s and 85 CPU-minutes (5033 s user, 83 s system) for commit
+1e2be44 (2026-12-25, `env -u HOME CI=true bash .ci/run` on a clean clone;
+spec check 634 s, planted faults 60 s), with figures identical to the signoff
+run of c592bbd. The slower machines of this workplace take about twice the
+wall time for the same CPU time. The new rows of this revision are short
+runs: wake_sleep (30 runs of 20 to 45 s), the loop bench with NC held
+(20 runs), noise (2) and the iq bench at every corner (8 more). The lock check
+compared 2 of 2 locked files and passed, and `signoff/ldo_core.toml` ended
+with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`.
 
 The release run, `signoff run signoff/outpost_rail.toml --release` in the
 working tree of commit 72599ae (2026-12-25, 11 min 9 s, spec check 621 s,
