@@ -170,7 +170,7 @@ The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
 spec check 634 s, planted faults 60 s), with figures identical to the signoff
 run of c592bbd. The slower machines of this workplace take about twice the
 wall time for the same CPU time. The new rows of this revision are short
-runs: wake_sleep (30 runs of 20 to 45 s), the loop bench with NC held
+runs: wake_sleep (30 runs), the loop bench with NC held
 (20 runs), noise (2) and the iq bench at every corner (8 more). The lock check
 compared 2 of 2 locked files and passed, and `signoff/ldo_core.toml` ended
 with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`.
