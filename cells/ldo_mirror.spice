@@ -20,7 +20,7 @@ XM3 PD PD VIN VIN sg13_hv_pmos w=20u l=1u ng=4
 XM4 GATE PD VIN VIN sg13_hv_pmos w=30u l=1u ng=6
 
 * lag network on the amplifier output: XCC in series with XMRC, a PMOS at zero Vds whose gate
-* is PD, so its conductance follows the load (about 8 MOhm at 0.1 mA, 1.2 MOhm at 50 mA)
+* is PD, so its conductance follows the load (1.7 times the resistance of a 1u/12u at each load)
 * No DC current flows in it, so it adds no offset and no load-dependent current to ea_out.
 * 1u/20u sets the heavy-load mid-band gain; 0.94 pF keeps the zero near the light-load
 * crossover and is small because a release lifts NC above VIN, where XMRC conducts hard
