@@ -4,13 +4,29 @@ CONFIG := signoff/outpost_rail.toml
 BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup pin_levels shutdown
 SIM := build/signoff/outpost_rail.sim
 
-.PHONY: all netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners curves clean
+.PHONY: all venv netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners curves clean
+
+# Python steps run from a virtual environment under build/, so that a distribution's
+# externally managed python3 needs no packages of its own. Its bin/ leads PATH, so the
+# python3 of signoff's command benches is the same interpreter.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: netlists layout
 
+# make the virtual environment and install what the checks import
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check pytest numpy
+	touch $@
+
 # regenerate the divider and mux netlists
-netlists:
-	python3 cells/gen_feedback.py
+netlists: venv
+	$(PYTHON) cells/gen_feedback.py
 
 # draw ldo_core from the kit's PCells; the PNG beside the script is committed
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_core.py
@@ -30,8 +46,8 @@ layout-png:
 check-netlists: netlists
 	git diff --exit-code -- cells/ldo_divider.spice cells/ldo_mux.spice
 
-test:
-	python3 -m pytest -q tests
+test: venv
+	$(PYTHON) -m pytest -q tests
 
 # real-number model: lint, then its self-checking testbench in Icarus
 model:
@@ -41,20 +57,20 @@ model:
 	cd build/model && vvp -n tb_outpost_rail.vvp
 
 # every bench at the typical corner, then the results table
-results:
+results: venv
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	@for bench in $(BENCHES); do cat $(SIM).$$bench/spec/table.md; echo; done
 
-signoff: build/gds/ldo_core.gds
+signoff: venv build/gds/ldo_core.gds
 	signoff run signoff/ldo_core.toml
 	signoff run $(CONFIG)
 
 # block benches at the crossing corners, outside CI; results are recorded in doc/
 CROSSINGS := x_ss_cold_bcs x_ff_hot_low x_ff_hot_wcs x_ff_cold_wcs x_ss_hot_high
-crossings: build/gds/ldo_core.gds
+crossings: venv build/gds/ldo_core.gds
 	@for corner in $(CROSSINGS); do \
 	  for bench in function feedback loop dropout mode_change; do \
 	    echo "== $$bench at $$corner"; \
@@ -63,13 +79,14 @@ crossings: build/gds/ldo_core.gds
 	done
 
 # phase margin over the 12 mismatch samples at the two cold corners, outside CI; recorded in doc/
-mismatch-corners: build/gds/ldo_core.gds
+mismatch-corners: venv build/gds/ldo_core.gds
 	signoff sim $(CONFIG) loop --corner ss_cold,ff_cold --samples 12 --out build/signoff/mismatch_corners
 
 # datasheet curves on the extracted core, outside CI; PNGs and figures.csv in doc/curves/
 CURVES := doc/curves/curves.toml
 CURVE_SIM := signoff sim $(CURVES) -j 3
-curves: build/gds/ldo_core.gds
+curves: venv build/gds/ldo_core.gds
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check matplotlib
 	$(CURVE_SIM) curve_load --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_load
 	$(CURVE_SIM) curve_loop --corner tt --at range=0 --at iload=1e-3,5e-2 --at esr=0.01,0.3 --out build/curves/curve_loop
 	$(CURVE_SIM) curve_psrr --corner tt --at range=0,1 --at vdd=2.7,3.6 --out build/curves/curve_psrr
@@ -83,9 +100,9 @@ curves: build/gds/ldo_core.gds
 	$(CURVE_SIM) curve_discharge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_discharge
 	$(CURVE_SIM) curve_range --corner tt --at range=0 --at iload=1e-4,1e-3,5e-2 --out build/curves/curve_range
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model
-	python3 doc/curves/plot_curves.py
+	$(PYTHON) doc/curves/plot_curves.py
 
-ci: check-netlists test model build/gds/ldo_core.gds
+ci: venv check-netlists test model build/gds/ldo_core.gds
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run signoff/ldo_core.toml

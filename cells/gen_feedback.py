@@ -34,7 +34,14 @@ INPUT_P = "w=1u l=20u"
 INPUT_N = "w=0.5u l=20u"
 INVERTER_P = "w=1u l=0.45u"
 INVERTER_N = "w=0.5u l=0.45u"
+SHIFTER_P = "w=1u l=2u"
+SHIFTER_N = "w=1u l=0.45u"
 SELECTS = ["T0", "T1", "T2", "T3"]
+
+# Quiet gate supply: rppd string and a thick-oxide NMOS capacitor
+FILTER_SEGMENTS = 24
+FILTER_SEGMENT = "w=0.5u l=96u b=0"
+FILTER_CAP = "w=240u l=10u ng=24"
 
 
 def header(cell, title):
@@ -139,22 +146,52 @@ def mux():
         "* select regeneration",
         "* The first inverter switches near VIN/2, so a pin high from 0.7 x VIN and low to 0.3 x VIN",
         "* reads right; its 20 um long devices keep the crowbar current near 0.1 uA between those",
-        "* levels. The next two give the switches full VIN swings. The pins are static, so",
-        "* near-minimum HV devices do.",
+        "* levels. The second gives the level shifter a true at VIN levels. The pins are static,",
+        "* so near-minimum HV devices do.",
     ]
     for pin in selects:
         name = pin.lower()
-        stages = [(pin, f"{name}_i", INPUT_P, INPUT_N), (f"{name}_i", f"{name}_p", INVERTER_P, INVERTER_N),
-                  (f"{name}_p", f"{name}_n", INVERTER_P, INVERTER_N)]
+        stages = [(pin, f"{name}_i", INPUT_P, INPUT_N), (f"{name}_i", f"{name}_b", INVERTER_P, INVERTER_N)]
         for stage, (source, output, pmos, nmos) in enumerate(stages, start=1):
             lines.append(f"XP{stage}_{pin} {output} {source} VIN VIN sg13_hv_pmos {pmos}")
             lines.append(f"XN{stage}_{pin} {output} {source} GND GND sg13_hv_nmos {nmos}")
+
+    lines += [
+        "",
+        "* level shifters onto QUIET",
+        "* The switch gates swing between GND and QUIET. Each shifter is a cross-coupled pair whose",
+        "* NMOS pull-downs take the VIN-level true and complement, so at rest no device conducts",
+        "* whether VIN is above or below QUIET. The PMOS loads are long, so the 1u/0.45u pull-downs",
+        "* flip them at the lowest VIN; their wells sit on QUIET, so no junction to a VIN well",
+        "* clamps QUIET when VIN falls faster than the filter.",
+    ]
+    for pin in selects:
+        name = pin.lower()
+        lines.append(f"XN3_{pin} {name}_n {name}_b GND GND sg13_hv_nmos {SHIFTER_N}")
+        lines.append(f"XN4_{pin} {name}_p {name}_i GND GND sg13_hv_nmos {SHIFTER_N}")
+        lines.append(f"XP3_{pin} {name}_n {name}_p QUIET QUIET sg13_hv_pmos {SHIFTER_P}")
+        lines.append(f"XP4_{pin} {name}_p {name}_n QUIET QUIET sg13_hv_pmos {SHIFTER_P}")
+
+    lines += [
+        "",
+        "* quiet gate supply",
+        "* An on switch couples about 2.5 fF of gate into a tap of about 200 kohm, so a supply",
+        "* edge on its gate moves VFB. QUIET is VIN through about 1.2 Mohm (24 x 49 kohm) into",
+        "* about 10 pF, 12 us, so a 1 us edge reaches the gates at a tenth of its slope. Only",
+        "* leakage flows, so QUIET equals VIN at DC. The capacitor is an HV NMOS in inversion,",
+        "* three times the density of cap_cmim.",
+    ]
+    nodes = ["VIN"] + [f"quiet_{index}" for index in range(1, FILTER_SEGMENTS)] + ["QUIET"]
+    for index, (top, bottom) in enumerate(zip(nodes, nodes[1:]), start=1):
+        lines.append(f"XRQ{index} {top} {bottom} GND rppd {FILTER_SEGMENT}")
+    lines.append(f"XCQ GND QUIET GND GND sg13_hv_nmos {FILTER_CAP}")
+    lines.append("")
 
     for prefix in RANGES:
         lines += ["", f"* {prefix} tree"]
         if prefix == "A":
             lines += [
-                "* Switches pass about 0.6 V with the gate at VIN and carry no DC current.",
+                "* Switches pass about 0.6 V with the gate at QUIET and carry no DC current.",
                 "* 1.8 to 4.6 kohm each (tt to ss_hot), small beside the 220 kohm tap.",
             ]
         inputs = [f"{prefix}{code}" for code in range(CODES)]
