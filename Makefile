@@ -4,7 +4,7 @@ CONFIG := signoff/outpost_rail.toml
 BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup pin_levels shutdown
 SIM := build/signoff/outpost_rail.sim
 
-.PHONY: all venv netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners curves clean
+.PHONY: all venv netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners events curves clean
 
 # Python steps run from a virtual environment under build/, so that a distribution's
 # externally managed python3 needs no packages of its own. Its bin/ leads PATH, so the
@@ -82,6 +82,14 @@ crossings: venv build/gds/ldo_core.gds
 mismatch-corners: venv build/gds/ldo_core.gds
 	signoff sim $(CONFIG) loop --corner ss_cold,ff_cold --samples 12 --out build/signoff/mismatch_corners
 
+# NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents), and
+# supply ramps from 0 V with EN tied to VIN; outside CI, recorded in doc/quiet_gate_supply.rst
+EVENTS := signoff sim doc/curves/curves.toml -j 4
+events: venv build/gds/ldo_core.gds
+	$(EVENTS) nc_junction --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=0.05 --at esr=0.01 --at event=0 --out build/events/nc_enable
+	$(EVENTS) nc_junction --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=1e-4 --at esr=0.01 --at event=1 --out build/events/nc_supply
+	$(EVENTS) supply_ramp --corner tt,ss_hot,ff_cold --at range=0,1 --at iload=1e-4 --at esr=0.01 --at tramp=1e-5,1e-4 --out build/events/supply_ramp
+
 # datasheet curves on the extracted core, outside CI; PNGs and figures.csv in doc/curves/
 CURVES := doc/curves/curves.toml
 CURVE_SIM := signoff sim $(CURVES) -j 3
@@ -96,6 +104,7 @@ curves: venv build/gds/ldo_core.gds
 	$(CURVE_SIM) curve_noise --corner tt --at range=0,1 --out build/curves/curve_noise
 	$(CURVE_SIM) curve_short --corner tt,ff_cold,ff_hot --at vdd=3.6 --at range=0,1 --out build/curves/curve_short
 	$(CURVE_SIM) curve_wake_sleep --corner tt --at range=0,1 --at iload=1e-4 --at esr=0.01,0.3 --out build/curves/curve_wake_sleep
+	$(CURVE_SIM) curve_line --corner tt --at range=0,1 --at iload=1e-4,5e-2 --at esr=0.01 --out build/curves/curve_line
 	$(CURVE_SIM) curve_ground_split --schematic --corner tt --at range=0,1 --out build/curves/curve_ground_split
 	$(CURVE_SIM) curve_discharge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_discharge
 	$(CURVE_SIM) curve_range --corner tt --at range=0 --at iload=1e-4,1e-3,5e-2 --out build/curves/curve_range

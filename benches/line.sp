@@ -18,7 +18,7 @@ RESR cesr 0 {esr}
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 vfb vfb outpost_rail_loop
 
 .control
-save v(vout) v(vin) v(vfb) v(xdut.xcore.xmir_nc) v(pinset) v(range0)
+save v(nom) v(vout) v(vin) v(vfb) v(xdut.xcore.xmir_nc) v(pinset) v(range0)
 
 * supply at 2.7 V, up at 5 us, down at 55 us, each in 1 us
 alter @vsup[pwl] = [ 0 2.7 5u 2.7 6u 3.6 55u 3.6 56u 2.7 ]
@@ -104,7 +104,10 @@ let nc_above_vin_mv = 1e3*vecmax(v(xdut.xcore.xmir_nc) - v(vin))
 print vrise_v vfall_v line_rise_mv line_fall_mv line_rise_us line_fall_us vfb_rise_mv vfb_fall_mv
 print line_dev_mv line_settle_us nc_above_vin_mv
 
-* write the waveform for the datasheet curve
+* write the figures and the waveform for the datasheet curve
+let vnom_v = v(nom)[0]
+let vdd_v = @vsup[dc]
+print vnom_v vdd_v line_rise_mv line_fall_mv line_rise_us line_fall_us line_dev_mv > figures.txt
 let vin_v = v(vin)
 let vout_v = v(vout)
 set wr_singlescale

@@ -34,8 +34,7 @@ INPUT_P = "w=1u l=20u"
 INPUT_N = "w=0.5u l=20u"
 INVERTER_P = "w=1u l=0.45u"
 INVERTER_N = "w=0.5u l=0.45u"
-SHIFTER_P = "w=1u l=2u"
-SHIFTER_N = "w=1u l=0.45u"
+DRIVER_P = "w=1u l=20u"
 SELECTS = ["T0", "T1", "T2", "T3"]
 
 # Quiet gate supply: rppd string and a thick-oxide NMOS capacitor
@@ -146,31 +145,20 @@ def mux():
         "* select regeneration",
         "* The first inverter switches near VIN/2, so a pin high from 0.7 x VIN and low to 0.3 x VIN",
         "* reads right; its 20 um long devices keep the crowbar current near 0.1 uA between those",
-        "* levels. The second gives the level shifter a true at VIN levels. The pins are static,",
-        "* so near-minimum HV devices do.",
+        "* levels. The next two sit on QUIET, so the switch gates swing between GND and QUIET.",
+        "* The second's PMOS is long as well: while VIN has fallen more than a threshold below",
+        "* QUIET, its gate at VIN leaves it a few tens of nA of crowbar current from QUIET. Every",
+        "* well on QUIET sits on QUIET, so no junction to a VIN well clamps QUIET when VIN falls",
+        "* faster than the filter. The pins are static, so near-minimum HV devices do.",
     ]
     for pin in selects:
         name = pin.lower()
-        stages = [(pin, f"{name}_i", INPUT_P, INPUT_N), (f"{name}_i", f"{name}_b", INVERTER_P, INVERTER_N)]
-        for stage, (source, output, pmos, nmos) in enumerate(stages, start=1):
-            lines.append(f"XP{stage}_{pin} {output} {source} VIN VIN sg13_hv_pmos {pmos}")
-            lines.append(f"XN{stage}_{pin} {output} {source} GND GND sg13_hv_nmos {nmos}")
-
-    lines += [
-        "",
-        "* level shifters onto QUIET",
-        "* The switch gates swing between GND and QUIET. Each shifter is a cross-coupled pair whose",
-        "* NMOS pull-downs take the VIN-level true and complement, so at rest no device conducts",
-        "* whether VIN is above or below QUIET. The PMOS loads are long, so the 1u/0.45u pull-downs",
-        "* flip them at the lowest VIN; their wells sit on QUIET, so no junction to a VIN well",
-        "* clamps QUIET when VIN falls faster than the filter.",
-    ]
-    for pin in selects:
-        name = pin.lower()
-        lines.append(f"XN3_{pin} {name}_n {name}_b GND GND sg13_hv_nmos {SHIFTER_N}")
-        lines.append(f"XN4_{pin} {name}_p {name}_i GND GND sg13_hv_nmos {SHIFTER_N}")
-        lines.append(f"XP3_{pin} {name}_n {name}_p QUIET QUIET sg13_hv_pmos {SHIFTER_P}")
-        lines.append(f"XP4_{pin} {name}_p {name}_n QUIET QUIET sg13_hv_pmos {SHIFTER_P}")
+        lines.append(f"XP1_{pin} {name}_i {pin} VIN VIN sg13_hv_pmos {INPUT_P}")
+        lines.append(f"XN1_{pin} {name}_i {pin} GND GND sg13_hv_nmos {INPUT_N}")
+        lines.append(f"XP2_{pin} {name}_p {name}_i QUIET QUIET sg13_hv_pmos {DRIVER_P}")
+        lines.append(f"XN2_{pin} {name}_p {name}_i GND GND sg13_hv_nmos {INVERTER_N}")
+        lines.append(f"XP3_{pin} {name}_n {name}_p QUIET QUIET sg13_hv_pmos {INVERTER_P}")
+        lines.append(f"XN3_{pin} {name}_n {name}_p GND GND sg13_hv_nmos {INVERTER_N}")
 
     lines += [
         "",

@@ -72,8 +72,12 @@ T3..T0   input      trim code, 8 x T3 + 4 x T2 + 2 x T1 + T0; code 8 is 0 %,
                     each step 0.5 %, code 0 is -4 %, code 15 is +3.5 %
 =======  =========  ============================================================
 
-EN, RANGE and T3..T0 are static CMOS pins referred to VIN. Each passes three
-inverters on VIN before any switch.
+EN, RANGE and T3..T0 are static CMOS pins referred to VIN. EN passes three
+inverters on VIN. RANGE and T3..T0 pass one inverter on VIN and two on QUIET,
+the mux's own gate supply, which is VIN through a 12 us low-pass filter, so
+that a supply edge does not reach the feedback node through the switch gates
+(see Line transient). QUIET equals VIN within 2 mV at DC, so a pin is read
+the same way with EN high or low.
 
 =========  ===================  ===================
 pin        low                  high
@@ -292,6 +296,27 @@ signoff run of c592bbd unless it names the curves run.
      - 25.5
      - mV
      - 20 aim, printed (release_overshoot); missed at ss_hot and ff_hot
+   * - line transient, 0.1 mA
+     - VIN 2.7 to 3.6 V in 1 us and back, pins high at 2.7 V, ESR 10 and 300 mOhm, either way from the output before the edge
+     - 1.35
+     - 1.45 to 1.90
+     - 2.08
+     - mV
+     - 60 (line_transient); 10 (line_transient_light)
+   * - line transient, 50 mA
+     - same
+     - 1.64
+     - 1.85 to 2.54
+     - 2.97
+     - mV
+     - 60 (line_transient)
+   * - settling after a supply edge
+     - back within 1 % of the output before the edge, 0.1 and 50 mA
+     - 0
+     - 0
+     - 0
+     - us
+     - 10 (line_settling); VOUT never leaves the 1 % band
    * - PSRR
      - 1 kHz, 1 mA, VIN 2.7 and 3.6 V
      - 61.9
@@ -420,6 +445,27 @@ the sleep step the output comes back along a straight line at about
 step at tt (`curve_wake_sleep`, curves run, plotted in `wake_sleep.png`
 below). The noise rows come from `benches/noise.sp`.
 
+Line transient
+--------------
+
+The line rows step VIN from 2.7 to 3.6 V in 1 us and back in 1 us, 50 us
+apart, with the pins high at a fixed 2.7 V as from logic on its own rail
+(`benches/line.sp`). The output moves by at most 2.97 mV either way and never
+leaves its 1 % band. The mux's switch gates run from QUIET, a filtered copy
+of VIN, because with the gates at VIN the same falling edge lifted the output
+18 to 31 mV at 0.1 mA, where only the load and the divider discharge the
+1 uF, and kept it more than 1 % high for tens of microseconds. With the pins
+tied to VIN, so that they move with the supply, the figures at tt are the same
+to within 0.01 mV (1.56 and 1.90 mV at 0.1 mA, 2.07 and 2.54 mV at 50 mA,
+1.2 and 1.8 V range, `signoff sim ... line --at pinrail=1`, same circuit).
+`line.png` below shows both edges at tt.
+
+After a supply ramp from 0 V in 10 us with EN and the high pins tied to VIN,
+the output is within 1 % 9.8 to 18.9 us after the ramp starts, with at most
+0.93 % overshoot; a 100 us ramp overshoots by 1.57 to 2.02 % and comes back
+at the load's rate (`make events`, supply_ramp bench, tt, ss_hot and ff_cold,
+0.1 mA, same circuit). The macro has no soft start yet.
+
 Ground current
 --------------
 
@@ -535,6 +581,9 @@ each says so in its footer. `make curves` repeats the runs and the plots.
 
 .. image:: curves/wake_sleep.png
    :alt: wake and sleep steps between 0.1 and 50 mA
+
+.. image:: curves/line.png
+   :alt: line transient, VIN 2.7 to 3.6 V in 1 us and back
 
 .. image:: curves/startup.png
    :alt: start-up from EN

@@ -478,3 +478,44 @@ and the follower's gate capacitance, and its step starts only once NC has
 settled. Worst agreement 2.67 % (ff_cold, 1.2 V range, `signoff sim ...
 model` at the five corners, core extracted, on the circuit of f772da1).
 
+
+Supply edges reached VFB through the mux's switch gates
+-------------------------------------------------------
+
+Cause: the switches of the tap tree had their gates at VIN. A supply fall of
+0.9 V in 1 us coupled about 70 nA through the 31 on switches of each tree into
+taps of about 200 kOhm, VFB dipped 7 to 12 mV before VOUT moved, and the loop
+dumped charge into the 1 uF that only the 0.1 mA load and the divider could
+remove. The output rose 18 to 31 mV and stayed more than 1 % high for up to
+the whole 50 us window after the edge (line bench, every corner, commit
+3dd3b32's mux, extracted core). At 50 mA both edges moved it 21 to 34 mV.
+
+Fix: the switch gates swing between GND and QUIET, VIN through a 12 us rppd
+and NMOS-capacitor filter, and the last two inverters of each select line sit
+on QUIET (doc/quiet_gate_supply.rst). The same runs give 1.35 to 2.97 mV and
+no time outside 1 %.
+
+A level shifter made the trim bench three times slower
+------------------------------------------------------
+
+Cause: the first build gave each select line a cross-coupled level shifter
+onto QUIET. In the trim bench's continuation sweep every trim or range change
+then failed to converge from the point before and was solved afresh by gmin
+stepping (37 of 89 solutions, against 13), so a sample took 70 s against 23 s
+and the whole CI run 140 CPU-minutes against 85 (signoff run of 948308d). A
+plain fourth inverter in place of the shifter did the same.
+
+Fix: the select lines keep three inverters, the first on VIN and the other two
+on QUIET, with the second's PMOS 1u/20u, so the switch gates move as in the
+first circuit. 15 fresh solutions, 30 to 35 s a sample.
+
+CI stopped on the distribution's own Python
+-------------------------------------------
+
+Cause: `.ci/run` installed pytest and NumPy with `python3 -m pip install`.
+On a machine whose first python3 is the distribution's, that interpreter is
+externally managed and pip refuses, so CI stopped in its first second.
+
+Fix: `make venv` makes build/venv and installs the packages there; the
+Makefile runs every Python step from it and puts its bin/ first on PATH, so
+signoff's command benches take the same interpreter.

@@ -374,6 +374,46 @@ def plot_wake_sleep(figures):
     save(figure, "wake_sleep.png")
 
 
+def plot_line(figures):
+    print("line transient (curve_line, tt)")
+    figure, ((rise, fall), (rise_supply, fall_supply)) = plt.subplots(
+        2, 2, figsize=SIZE, sharex="col", height_ratios=(3, 1))
+    for vrange, name in RANGES.items():
+        for iload in (1e-4, 5e-2):
+            run = Run("curve_line", "tt", range=vrange, iload=iload, esr=0.01)
+            data = run.table("line.dat", ["time", "vin_v", "vout_v"], 1000)
+            span(run.label(), data["time"], 0, 104e-6)
+            time_us = [1e6 * time for time in data["time"]]
+            before = data["vout_v"][max(index for index, time in enumerate(time_us) if time <= 5)]
+            change_mv = [1e3 * (value - before) for value in data["vout_v"]]
+            line, = rise.plot(time_us, change_mv, label=f"{name} range, {iload * 1e3:g} mA")
+            fall.plot(time_us, change_mv, color=line.get_color())
+            if vrange == 0 and iload == 1e-4:
+                for axes in (rise_supply, fall_supply):
+                    axes.plot(time_us, data["vin_v"], color="0.3")
+            for key, unit, note in (("line_rise_mv", "mV", "VIN 2.7 to 3.6 V in 1 us, peak from the output before"),
+                                    ("line_fall_mv", "mV", "VIN 3.6 to 2.7 V in 1 us, peak from the output before"),
+                                    ("line_rise_us", "us", "back within 1 % after the rising edge"),
+                                    ("line_fall_us", "us", "back within 1 % after the falling edge")):
+                figures.add(key, run.figure(key), unit, run, note)
+    rise.set_xlim(3, 20)
+    fall.set_xlim(53, 70)
+    rise.set_ylabel("VOUT change (mV)")
+    rise_supply.set_ylabel("VIN (V)")
+    rise.set_title("VIN 2.7 to 3.6 V in 1 us at 5 us", fontsize=10)
+    fall.set_title("VIN 3.6 to 2.7 V in 1 us at 55 us", fontsize=10)
+    for axes in (rise_supply, fall_supply):
+        axes.set_xlabel("Time (us)")
+    for axes in (rise, fall, rise_supply, fall_supply):
+        grid(axes)
+    fall.sharey(rise)
+    rise.legend(fontsize=7)
+    figure.suptitle("Line transient, tt, pins high at 2.7 V, ESR 10 mOhm", fontsize=11)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(figure, "curve_line", "tt, range 0 and 1, 0.1 and 50 mA, ESR 10 mOhm")
+    save(figure, "line.png")
+
+
 def plot_startup(figures):
     print("start-up (curve_startup, tt)")
     figure, (vout, supply) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
@@ -717,6 +757,7 @@ def main():
         plot_psrr(figures)
         plot_loadstep(figures)
         plot_wake_sleep(figures)
+        plot_line(figures)
         plot_startup(figures)
         plot_noise(figures)
         plot_model(figures)
