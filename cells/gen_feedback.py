@@ -37,10 +37,10 @@ INVERTER_N = "w=0.5u l=0.45u"
 DRIVER_P = "w=1u l=20u"
 SELECTS = ["T0", "T1", "T2", "T3"]
 
-# Quiet gate supply: rppd string and a thick-oxide NMOS capacitor
-FILTER_SEGMENTS = 24
-FILTER_SEGMENT = "w=0.5u l=96u b=0"
+# Quiet gate supply: one meandered rppd and a thick-oxide NMOS capacitor
+FILTER_RESISTOR = "w=0.5u l=96u b=23"
 FILTER_CAP = "w=240u l=10u ng=24"
+CLAMP_N = "w=1u l=1u"
 
 
 def header(cell, title):
@@ -164,15 +164,20 @@ def mux():
         "",
         "* quiet gate supply",
         "* An on switch couples about 2.5 fF of gate into a tap of about 200 kohm, so a supply",
-        "* edge on its gate moves VFB. QUIET is VIN through about 1.2 Mohm (24 x 49 kohm) into",
-        "* about 10 pF, 12 us, so a 1 us edge reaches the gates at a tenth of its slope. Only",
-        "* leakage flows, so QUIET equals VIN at DC. The capacitor is an HV NMOS in inversion,",
-        "* three times the density of cap_cmim.",
+        "* edge on its gate moves VFB. QUIET is VIN through about 1.2 Mohm into about 10 pF,",
+        "* 12 us, so a 1 us edge reaches the gates at a tenth of its slope. Only leakage flows,",
+        "* so QUIET equals VIN at DC. The resistor is one rppd of 24 legs of 96 um; as 24 separate",
+        "* devices it left some trim sweeps without a DC solution. The capacitor is an HV NMOS in",
+        "* inversion, three times the density of cap_cmim.",
     ]
-    nodes = ["VIN"] + [f"quiet_{index}" for index in range(1, FILTER_SEGMENTS)] + ["QUIET"]
-    for index, (top, bottom) in enumerate(zip(nodes, nodes[1:]), start=1):
-        lines.append(f"XRQ{index} {top} {bottom} GND rppd {FILTER_SEGMENT}")
+    lines.append(f"XRQ VIN QUIET GND rppd {FILTER_RESISTOR}")
     lines.append(f"XCQ GND QUIET GND GND sg13_hv_nmos {FILTER_CAP}")
+    lines += [
+        "* clamps: diode-connected NMOS each way hold QUIET within one body-raised threshold",
+        "* (about 1.1 V) of VIN after a deep dip or a ramp from 0 V; a 0.9 V edge stays under it",
+    ]
+    lines.append(f"XDQUP QUIET QUIET VIN GND sg13_hv_nmos {CLAMP_N}")
+    lines.append(f"XDQDN VIN VIN QUIET GND sg13_hv_nmos {CLAMP_N}")
     lines.append("")
 
     for prefix in RANGES:

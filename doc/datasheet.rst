@@ -460,11 +460,12 @@ to within 0.01 mV (1.56 and 1.90 mV at 0.1 mA, 2.07 and 2.54 mV at 50 mA,
 1.2 and 1.8 V range, `signoff sim ... line --at pinrail=1`, same circuit).
 `line.png` below shows both edges at tt.
 
-After a supply ramp from 0 V in 10 us with EN and the high pins tied to VIN,
-the output is within 1 % 9.8 to 18.9 us after the ramp starts, with at most
-0.93 % overshoot; a 100 us ramp overshoots by 1.57 to 2.02 % and comes back
-at the load's rate (`make events`, supply_ramp bench, tt, ss_hot and ff_cold,
-0.1 mA, same circuit). The macro has no soft start yet.
+After a supply ramp from 0 V with EN and the high pins tied to VIN, the
+output overshoots by up to 2.01 % in 10 us ramps and 2.02 % in 100 us ramps,
+and where it does it comes back at the load's rate: up to 128 us to within
+1 % at ff_cold in the 1.2 V range, and 250 us at ss_hot in the 1.8 V range
+(`make events`, supply_ramp bench, tt, ss_hot and ff_cold, 0.1 mA, same
+circuit). The macro has no soft start yet.
 
 Ground current
 --------------

@@ -492,7 +492,7 @@ the whole 50 us window after the edge (line bench, every corner, commit
 
 Fix: the switch gates swing between GND and QUIET, VIN through a 12 us rppd
 and NMOS-capacitor filter, and the last two inverters of each select line sit
-on QUIET (doc/quiet_gate_supply.rst). The same runs give 1.35 to 2.97 mV and
+on QUIET (doc/quiet_gate_supply.rst). The same runs give 1.34 to 2.94 mV and
 no time outside 1 %.
 
 A level shifter made the trim bench three times slower
@@ -507,15 +507,17 @@ plain fourth inverter in place of the shifter did the same.
 
 Fix: the select lines keep three inverters, the first on VIN and the other two
 on QUIET, with the second's PMOS 1u/20u, so the switch gates move as in the
-first circuit. 15 fresh solutions, 30 to 35 s a sample.
+first circuit.
 
-CI stopped on the distribution's own Python
--------------------------------------------
+The filter as 24 resistors left trim points without a DC solution
+------------------------------------------------------------------
 
-Cause: `.ci/run` installed pytest and NumPy with `python3 -m pip install`.
-On a machine whose first python3 is the distribution's, that interpreter is
-externally managed and pip refuses, so CI stopped in its first second.
+Cause: with the filter resistor drawn as 24 rppd devices in series, tt sample
+5 of the trim bench found no DC solution for one trim change, even by gmin and
+source stepping, and CI failed (clean-clone CI run of 704ecc7). As one
+meandered rppd the failures went, but at the fast corners 44 changes still
+needed true gmin or source stepping.
 
-Fix: `make venv` makes build/venv and installs the packages there; the
-Makefile runs every Python step from it and puts its bin/ first on PATH, so
-signoff's command benches take the same interpreter.
+Fix: one rppd with 23 bends, and a diode-connected NMOS each way between VIN
+and QUIET, which hold QUIET within about a volt of VIN. All 60 trim samples
+then solve without a failed stepping, at 30 s a sample.

@@ -13,8 +13,9 @@ it was built (G rows). That revision was then reviewed on its runs (H rows),
 and the quiet supply for the mux's switch gates, doc/quiet_gate_supply.rst,
 was reviewed by hand from the specification, its plan and the README before
 it was built (Q rows). H1 and H3 figures are from `signoff sim` runs of the
-line and nc_junction benches on commit 948308d and, for the mux of 3dd3b32,
-on the same benches with that commit's cells. The table keeps each finding that held, what was done
+line and nc_junction benches on the final mux (the commit that adds the
+clamps) and, for the mux of 3dd3b32, on the same benches with that commit's
+cells. The table keeps each finding that held, what was done
 about it, and the test or run that covers it now. Severity is the review's. R
 and C figures are from the schematic in the CI run of commit d506abc; the
 other rows name their own runs. "Signoff run of c592bbd" is `signoff run
@@ -107,7 +108,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - L2
      - Static pins at 0.7 x VIN: VOUT 0 V at ss_cold, tt and ff_hot (3.6 V, 50 mA, 1.8 V range).
      - serious
-     - EN, RANGE and T3..T0 pass three inverters on VIN before any switch.
+     - EN, RANGE and T3..T0 pass three inverters before any switch, on VIN, except that the last two of RANGE and T3..T0 sit on the quiet gate supply since H1.
      - project rows pin_levels (at most 3 %) and pin_shift (at most 0.05 %), every corner
    * - L3
      - CI took 56 min, 3354 s of it in the trim bench.
@@ -152,7 +153,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - D2
      - On disable, ea_out is pulled to VIN and XCC lifts NC 1.2 to 2.1 V above VIN, which forward-biases XMRC's drain and injects 2.5 to 7 pC into the substrate.
      - minor
-     - XMNCOFF ties NC to VIN while EN is low, once it has caught the edge. Measured (H3): on EN falling at 50 mA, NC still rises 590 to 680 mV above VIN and stays more than 0.3 V above it for 6 to 23 ns; the static junction current of XMRC and XMNCOFF into the VIN well peaks at 3.5 uA and passes at most 18 fC (ss_hot), 3 % of XCC's charge, and 0.02 fC or less at tt and the cold corners (nc_junction bench, five corners, both ranges, schematic core, commit 948308d). The first estimate of 2.5 to 7 pC is replaced by these figures.
+     - XMNCOFF ties NC to VIN while EN is low, once it has caught the edge. Measured (H3): on EN falling at 50 mA, NC still rises 590 to 680 mV above VIN and stays more than 0.3 V above it for 6 to 23 ns; the static junction current of XMRC and XMNCOFF into the VIN well peaks at 3.5 uA and passes at most 18 fC (ss_hot), 3 % of XCC's charge, and 0.02 fC or less at tt and the cold corners (nc_junction bench of `make events`, five corners, both ranges, schematic core, this release's circuit). The first estimate of 2.5 to 7 pC is replaced by these figures.
      - nc_junction bench of `make events` (schematic, outside CI); the line bench prints nc_above_vin_mv
    * - D3
      - The first pin inverters' crowbar current at 0.7 or 0.3 x VIN (4 um long) would add about 5 uA a pin to the ground current.
@@ -283,7 +284,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - H1
      - Supply fall of 0.9 V in 1 us at 0.1 mA: the output rises 18 to 31 mV and stays more than 1 % high for 17 us to beyond the 50 us window; at 50 mA both edges move it 21 to 34 mV (line bench, five corners, both ranges, both ESR, extracted core, mux of 3dd3b32). VFB moves 7 to 14 mV first, because the mux's on switches have their gates at VIN and hang on taps of about 200 kOhm.
      - serious
-     - The switch gates swing between GND and QUIET, VIN through 1.17 MOhm of rppd into about 10 pF (12 us), and the last two inverters of each select line on QUIET (doc/quiet_gate_supply.rst). The same runs now give 1.35 to 2.08 mV at 0.1 mA and 1.59 to 2.97 mV at 50 mA, 0 us outside 1 %, and VFB moves 0.6 to 1.2 mV. With the pins tied to VIN the figures are the same at tt.
+     - The switch gates swing between GND and QUIET, VIN through 1.18 MOhm of rppd into about 10 pF (12 us) with an NMOS clamp each way, and the last two inverters of each select line on QUIET (doc/quiet_gate_supply.rst). The same runs now give 1.34 to 2.07 mV at 0.1 mA and 1.58 to 2.94 mV at 50 mA, 0 us outside 1 %, and VFB moves 0.6 to 1.2 mV. With the pins tied to VIN the figures are the same at tt.
      - project rows line_transient (at most 60 mV), line_transient_light (0.1 mA, at most 10 mV) and line_settling (at most 10 us), every corner, both ranges, ESR 10 and 300 mOhm, 0.1 and 50 mA
    * - H2
      - With the distribution's own python3 first on PATH, which is externally managed, `pip install` is refused and `.ci/run` stops in its first second.
@@ -293,7 +294,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - H3
      - EN falling at 50 mA lifts NC 0.48 to 0.52 V above VIN and the supply fall of H1 0.27 to 0.40 V, while D2 credited XMNCOFF with holding NC at VIN.
      - minor
-     - Measured and D2 corrected with the figures. The supply fall now lifts NC at most 98 mV (line bench, extracted) or 27 mV (nc_junction bench, schematic), with no junction current to speak of (at most 0.004 fC). The enable fall is unchanged, 590 to 680 mV on the schematic core for at most 23 ns, and passes at most 18 fC, so XMNCOFF and XMPOUT were left as drawn.
+     - Measured and D2 corrected with the figures. The supply fall now lifts NC at most 95 mV (line bench, extracted) or 27 mV (nc_junction bench, schematic), with no junction current to speak of (at most 0.004 fC). The enable fall is unchanged, 590 to 680 mV on the schematic core for at most 23 ns, and passes at most 18 fC, so XMNCOFF and XMPOUT were left as drawn.
      - line bench (nc_above_vin_mv, every run); nc_junction bench at five corners, both ranges, both events
    * - H4
      - Supply rejection at 100 kHz is 32 to 51 dB (ff_hot, 3.6 V, 0.1 to 10 mA), which no row judges.
@@ -313,7 +314,7 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - Q3
      - The shifter cannot flip while QUIET is far above VIN, and after a power cycle QUIET holds the old select for a while, so a pin changed across the cycle takes effect late.
      - minor
-     - The shifters were built and then replaced by two inverters on QUIET, because with them the trim bench's sweeps no longer converged across a pin change (doc/quiet_gate_supply.rst). Inverters have no state to flip; the second one's 1u/20u PMOS draws tens of nA from QUIET while VIN is a threshold below it (QUIET's steepest fall 0.098 V/us at ff_hot against 0.088 V/us rising). With VIN in its operating range QUIET equals VIN, so a pin change is read at once; after VIN rises from 0 V the selects follow QUIET, and the 10 us supply ramps of `make events` are within 1 % 9.8 to 18.9 us after the ramp starts.
+     - The shifters were built and then replaced by two inverters on QUIET, because with them the trim bench's sweeps no longer converged across a pin change (doc/quiet_gate_supply.rst). Inverters have no state to flip; the second one's 1u/20u PMOS draws tens of nA from QUIET while VIN is a threshold below it (QUIET's steepest fall on a 0.9 V supply step about 10 % faster than its rise at ff_hot). With VIN in its operating range QUIET equals VIN, so a pin change is read at once; after VIN rises from 0 V the selects follow QUIET, and the 10 us supply ramps of `make events` complete at tt, ss_hot and ff_cold.
      - line bench rows; datasheet, pins section
    * - Q4
      - During a brown-out to 1.2 V held 20 us QUIET falls to about 1.5 to 1.65 V, where the switches are near threshold at ss_cold.

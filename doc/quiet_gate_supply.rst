@@ -12,19 +12,23 @@ through a low-pass filter.
 Circuit
 -------
 
-* Filter: 24 rppd devices of 0.5 x 96 um in series (1.17 MOhm) from VIN to
+* Filter: one rppd of 24 legs of 0.5 x 96 um (1.18 MOhm at tt) from VIN to
   QUIET, and a thick-oxide NMOS capacitor (240 x 10 um of gate, about 10.3 pF,
   inverted at every supply of the operating range) from QUIET to GND. The time
   constant is about 12 us (11 us at the low resistor corner and cold, 14 us at
   the high corner and hot), so a 1 us supply edge reaches the switch gates at
   less than a tenth of its slope.
+* Clamps: a diode-connected NMOS each way between VIN and QUIET (1u/1u, their
+  threshold raised by the body effect to about 1.1 V) keep QUIET within about
+  a volt of VIN after a deep dip or during a ramp from 0 V. A 0.9 V edge stays
+  under them: QUIET's steepest slope is the same with and without them.
 * Regeneration: each select pin (RANGE, T3..T0) passes its 20 um long input
   inverter on VIN, then two inverters on QUIET whose outputs drive the
   switch gates between 0 and QUIET. The first of them takes its input at VIN
   levels; its PMOS is 1u/20u, so while VIN has fallen more than a threshold
   below QUIET and that input is high, it draws only tens of nA from QUIET.
-  On a 0.9 V fall in 1 us QUIET's steepest slope is 0.098 V/us at ff_hot
-  against 0.088 V/us on the rise (0.083 and 0.081 at tt), so that current
+  On a 0.9 V fall in 1 us QUIET's steepest slope is 0.100 V/us at ff_hot
+  against 0.090 V/us on the rise (0.085 and 0.083 at tt), so that current
   costs little of the filtering (scratch copy of the line bench that saved
   QUIET, 0.1 mA, 1.2 V range).
 * Wells: every PMOS on QUIET has its well on QUIET, so no junction to a VIN
@@ -64,29 +68,29 @@ core extracted, divider and mux schematic, 40 runs each).
      - 7.3 to 12.3 mV
      - 18.4 to 30.7 mV high
      - 17 us to more than 50 us (the window)
-     - 0.85 to 1.19 mV
-     - 1.35 to 2.08 mV
+     - 0.87 to 1.22 mV
+     - 1.34 to 2.07 mV
      - 0 us
    * - VIN rising, 0.1 mA
      - 11.1 to 13.7 mV
      - 0.20 to 0.47 mV
      - 0 us
-     - 0.93 to 1.11 mV
-     - 0.79 to 1.09 mV
+     - 0.96 to 1.15 mV
+     - 0.78 to 1.10 mV
      - 0 us
    * - VIN falling, 50 mA
      - 4.2 to 9.0 mV
      - 21.5 to 33.8 mV
      - 1.3 to 1.9 us
-     - 0.70 to 1.18 mV
-     - 1.64 to 2.97 mV
+     - 0.70 to 1.19 mV
+     - 1.63 to 2.94 mV
      - 0 us
    * - VIN rising, 50 mA
      - 4.5 to 8.4 mV
      - 21.5 to 31.6 mV
      - 1.2 to 1.6 us
      - 0.64 to 1.19 mV
-     - 1.59 to 2.55 mV
+     - 1.58 to 2.52 mV
      - 0 us
 
 With the pins tied to VIN, so that they move with the supply, the same bench
@@ -102,7 +106,7 @@ That bounds what every other VIN-referred node facing VFB, VREF's source or
 ea_out adds. With ideal filters of 10, 20 and 50 us in the same scratch copy
 the output moved 1.71, 0.99 and 0.49 mV.
 
-NC, the lag network's node between XCC and XMRC, rises at most 94 mV above
+NC, the lag network's node between XCC and XMRC, rises at most 95 mV above
 VIN in these runs (figure nc_above_vin_mv, extracted core), against 172 to
 459 mV with the mux of 3dd3b32.
 
@@ -124,20 +128,22 @@ configuration) and on this one. Two figures are the 1.2 V / 1.8 V range.
      - quiet gates
    * - 10 us, tt
      - ngspice stops at 1.96 us ("timestep too small", node vref)
-     - completes; overshoot 0.0001 %, within 1 % from 11.2 / 12.4 us
+     - completes; overshoot 0.85 / 0.0001 %, within 1 % from 10.4 / 12.1 us
    * - 10 us, ss_hot
      - overshoot 0.25 / 1.09 %
-     - overshoot 0.08 / 0.93 %
+     - overshoot 0.14 / 0.99 %
    * - 10 us, ff_cold
-     - overshoot 1.98 % in the 1.2 V range, 124 us to within 1 %
-     - no overshoot, within 1 % from 9.9 / 10.5 us
+     - overshoot 1.98 / 0 %, within 1 % from 124 / 9.9 us
+     - overshoot 2.01 / 0 %, within 1 % from 128 / 9.9 us
    * - 100 us, tt, ss_hot, ff_cold
      - overshoot 1.58 to 2.04 %, 150 to 250 us to within 1 %
      - overshoot 1.57 to 2.02 %, 149 to 250 us to within 1 %
 
-The 100 us ramps overshoot alike with either mux, by the start-up excess that
-the soft start of the protection work is to remove; the 10 us ramps complete
-at every corner tried. The supply current peaks are 64 to 747 mA and are
+The ramps overshoot alike with either mux, by the start-up excess that the
+soft start of the protection work is to remove, and the 10 us ramps complete
+at every corner tried. Without the clamps QUIET lagged further behind VIN and
+the 10 us ramps at ff_cold did not overshoot, but the trim bench lost its
+convergence (see below). The supply current peaks are 64 to 752 mA and are
 unchanged.
 
 During a brown-out the filter holds QUIET up while VIN dips, until VIN is more
@@ -154,21 +160,34 @@ With VIN in its operating range QUIET equals VIN to within millivolts, so a
 pin change is read as before, with EN high or low. A pin that changes while
 VIN is off is read once VIN and QUIET are back.
 
-Why not a level shifter
------------------------
+Convergence of the trim bench
+-----------------------------
 
-The plan that was reviewed gave each select line a cross-coupled level
-shifter on QUIET, which draws nothing whatever VIN is against QUIET. Built
-that way, and also with a plain fourth inverter in its place, every trim and
-range change in the trim bench's continuation sweep failed to converge from
-the point before and was solved afresh by gmin stepping (37 of 89 solutions
-against 13), which made the trim bench three times slower, 70 against 23 s a
-sample, and the whole CI run 140 CPU-minutes against 85. With the two
-inverters above, whose outputs move in the same directions as the first
-circuit's, the bench takes 15 fresh solutions and 30 to 35 s a sample
-(`signoff sim ... trim --corner tt --samples 2`, each variant). The price is
-the tens of nA that the second inverter draws from QUIET on a fast supply
-fall, measured above.
+The trim bench carries its DC solution from point to point, and a trim or
+range change that does not converge from the point before is solved afresh
+by gmin stepping, which costs about 2 s. Three versions of the mux were given
+up for that reason (`signoff sim signoff/outpost_rail.toml trim`, each on the
+version named):
+
+* The plan's cross-coupled level shifter on QUIET, which draws nothing
+  whatever VIN is against QUIET, and a plain fourth inverter in its place:
+  every trim and range change failed to converge (37 of 89 solutions afresh
+  against 13, tt), a sample took 70 s against 23 s, and the whole CI run 140
+  CPU-minutes against 85.
+* The filter resistor as 24 separate rppd devices: some changes then found no
+  DC solution at all, even by gmin and source stepping (tt sample 5 of a
+  clean-clone CI run of 704ecc7; 3 of 12 samples at tt without the
+  capacitor).
+* One meandered rppd without the clamps: every sample solved, but 44 of the
+  changes at the fast corners needed true gmin or source stepping after
+  dynamic gmin stepping failed, and those samples took 41 s.
+
+With three inverters a select line whose outputs move as in the first
+circuit, one meandered resistor and the clamps, all 60 samples solve with
+no failed stepping, at 30 s a sample against 22 s for the mux of 3dd3b32
+(five corners, 12 samples each). The long PMOS of the second inverter is
+needed: at 1u/0.45u it drags QUIET down at up to 0.74 V/us on a supply fall,
+and the output moves 8 to 11 mV (tt, ff and ss_cold, 0.1 mA).
 
 Area
 ----

@@ -356,22 +356,31 @@ def plot_wake_sleep(figures):
                 raise CurveError(f"{relative(run.path)}: VOUT is not back within 1 mV by the end of the run")
             figures.add("sleep_return_us", back - 35, "us", run,
                         "50 to 0.1 mA step to within 1 mV of the 0.1 mA output")
-    wake.set_xlim(3, 35)
-    sleep.set_xlim(33, 250)
-    wake.set_ylabel("VOUT change (mV)")
-    wake_load.set_ylabel("Load (mA)")
-    wake.set_title("Wake: 0.1 to 50 mA at 5 us", fontsize=10)
-    sleep.set_title("Sleep: 50 to 0.1 mA at 35 us", fontsize=10)
-    for axes in (wake_load, sleep_load):
+    finish_windows(figure, ((wake, sleep), (wake_load, sleep_load)), ((3, 35), (33, 250)), "Load (mA)",
+                   ("Wake: 0.1 to 50 mA at 5 us", "Sleep: 50 to 0.1 mA at 35 us"),
+                   "Wake and sleep steps in 200 ns, tt, VIN 3.3 V",
+                   ("curve_wake_sleep", "tt, range 0 and 1, ESR 10 and 300 mOhm"), "wake_sleep.png")
+
+
+def finish_windows(figure, panels, limits, stimulus, titles, title, source, name):
+    """Label, share and save a 2 x 2 figure: VOUT change over a stimulus, in two time windows."""
+    (left, right), (left_stimulus, right_stimulus) = panels
+    left.set_xlim(*limits[0])
+    right.set_xlim(*limits[1])
+    left.set_ylabel("VOUT change (mV)")
+    left_stimulus.set_ylabel(stimulus)
+    left.set_title(titles[0], fontsize=10)
+    right.set_title(titles[1], fontsize=10)
+    for axes in (left_stimulus, right_stimulus):
         axes.set_xlabel("Time (us)")
-    for axes in (wake, sleep, wake_load, sleep_load):
+    for axes in (left, right, left_stimulus, right_stimulus):
         grid(axes)
-    sleep.sharey(wake)
-    wake.legend(fontsize=7)
-    figure.suptitle("Wake and sleep steps in 200 ns, tt, VIN 3.3 V", fontsize=11)
+    right.sharey(left)
+    left.legend(fontsize=7)
+    figure.suptitle(title, fontsize=11)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, "curve_wake_sleep", "tt, range 0 and 1, ESR 10 and 300 mOhm")
-    save(figure, "wake_sleep.png")
+    footer(figure, *source)
+    save(figure, name)
 
 
 def plot_line(figures):
@@ -396,22 +405,10 @@ def plot_line(figures):
                                     ("line_rise_us", "us", "back within 1 % after the rising edge"),
                                     ("line_fall_us", "us", "back within 1 % after the falling edge")):
                 figures.add(key, run.figure(key), unit, run, note)
-    rise.set_xlim(3, 20)
-    fall.set_xlim(53, 70)
-    rise.set_ylabel("VOUT change (mV)")
-    rise_supply.set_ylabel("VIN (V)")
-    rise.set_title("VIN 2.7 to 3.6 V in 1 us at 5 us", fontsize=10)
-    fall.set_title("VIN 3.6 to 2.7 V in 1 us at 55 us", fontsize=10)
-    for axes in (rise_supply, fall_supply):
-        axes.set_xlabel("Time (us)")
-    for axes in (rise, fall, rise_supply, fall_supply):
-        grid(axes)
-    fall.sharey(rise)
-    rise.legend(fontsize=7)
-    figure.suptitle("Line transient, tt, pins high at 2.7 V, ESR 10 mOhm", fontsize=11)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, "curve_line", "tt, range 0 and 1, 0.1 and 50 mA, ESR 10 mOhm")
-    save(figure, "line.png")
+    finish_windows(figure, ((rise, fall), (rise_supply, fall_supply)), ((3, 20), (53, 70)), "VIN (V)",
+                   ("VIN 2.7 to 3.6 V in 1 us at 5 us", "VIN 3.6 to 2.7 V in 1 us at 55 us"),
+                   "Line transient, tt, pins high at 2.7 V, ESR 10 mOhm",
+                   ("curve_line", "tt, range 0 and 1, 0.1 and 50 mA, ESR 10 mOhm"), "line.png")
 
 
 def plot_startup(figures):
