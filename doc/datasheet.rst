@@ -24,13 +24,22 @@ buffer) as extracted from its layout, C only, with the pass device, divider
 and mux from their schematics; the sign-off tool labels such runs "on the
 schematic". "Signoff run of c592bbd" means `signoff run
 signoff/outpost_rail.toml` on the tree of commit c592bbd. "Curves run" means
-the benches of `make curves` (`doc/curves/curves.toml`) on the cells of the
-same commit, and `doc/curves/figures.csv` holds its numbers with the netlist
+the benches of `make curves` (`doc/curves/curves.toml`) on the cells of commit
+9257978, and `doc/curves/figures.csv` holds its numbers with the netlist
 of each. One of them, `curve_ground_split`, runs on the core's schematic,
 because it reads device currents by instance name. Figures marked *model*
 come from the real-number model in `model/` as revised in commit c30d759. Its
 bench ran inside both runs: at the five corners in the signoff run of c592bbd
 and at tt in the curves run.
+
+The mux's switch gates have since moved onto a filtered copy of VIN (see Line
+transient). "CI run of 9257978" means `.ci/run` on a clean clone of that
+commit, whose signoff run of the regulator passed. It repeated every row of
+the signoff run of c592bbd, and the side figures of the iq, dropout and
+shutdown benches quoted here, with the figures printed in this datasheet,
+except PSRR and start-up overshoot, which the table below gives from it. The
+line rows come from it alone. Where a figure below names the signoff run of
+c592bbd, the CI run of 9257978 gave the same.
 
 Block diagram
 -------------
@@ -157,7 +166,7 @@ Minimum and maximum are over the five corners of the limits file (tt at
 Typical is the range of values at tt. Rows with samples hold a fixed-seed
 mismatch run of 12 samples at each corner. The limit column gives the
 specification's limit and the row that judges it. Every row comes from the
-signoff run of c592bbd unless it names the curves run.
+CI run of 9257978 unless it names the curves run.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +231,7 @@ signoff run of c592bbd unless it names the curves run.
    * - phase margin
      - 0.1 to 50 mA, ESR 10 and 300 mOhm
      - 63.7
-     - 67.0 to 118.6
+     - 67.0 to 118.7
      - 125.3
      - deg
      - 45 (phase_margin)
@@ -298,16 +307,16 @@ signoff run of c592bbd unless it names the curves run.
      - 20 aim, printed (release_overshoot); missed at ss_hot and ff_hot
    * - line transient, 0.1 mA
      - VIN 2.7 to 3.6 V in 1 us and back, pins high at 2.7 V, ESR 10 and 300 mOhm, either way from the output before the edge
-     - 1.35
-     - 1.45 to 1.90
-     - 2.08
+     - 1.34
+     - 1.44 to 1.89
+     - 2.07
      - mV
      - 60 (line_transient); 10 (line_transient_light)
    * - line transient, 50 mA
      - same
-     - 1.64
-     - 1.85 to 2.54
-     - 2.97
+     - 1.63
+     - 1.83 to 2.52
+     - 2.94
      - mV
      - 60 (line_transient)
    * - settling after a supply edge
@@ -319,9 +328,9 @@ signoff run of c592bbd unless it names the curves run.
      - 10 (line_settling); VOUT never leaves the 1 % band
    * - PSRR
      - 1 kHz, 1 mA, VIN 2.7 and 3.6 V
-     - 61.9
-     - 65.2 to 72.2
-     - 73.5
+     - 61.7
+     - 64.9 to 72.6
+     - 73.9
      - dB
      - 50 (psrr)
    * - ground current
@@ -412,7 +421,7 @@ signoff run of c592bbd unless it names the curves run.
      - same
      - 0
      - 0.0001 to 0.18
-     - 1.55
+     - 1.52
      - %
      - 3 stretch (startup_overshoot)
    * - output noise
@@ -450,13 +459,13 @@ Line transient
 
 The line rows step VIN from 2.7 to 3.6 V in 1 us and back in 1 us, 50 us
 apart, with the pins high at a fixed 2.7 V as from logic on its own rail
-(`benches/line.sp`). The output moves by at most 2.97 mV either way and never
+(`benches/line.sp`). The output moves by at most 2.94 mV either way and never
 leaves its 1 % band. The mux's switch gates run from QUIET, a filtered copy
 of VIN, because with the gates at VIN the same falling edge lifted the output
 18 to 31 mV at 0.1 mA, where only the load and the divider discharge the
 1 uF, and kept it more than 1 % high for tens of microseconds. With the pins
 tied to VIN, so that they move with the supply, the figures at tt are the same
-to within 0.01 mV (1.56 and 1.90 mV at 0.1 mA, 2.07 and 2.54 mV at 50 mA,
+to within 0.01 mV (1.55 and 1.89 mV at 0.1 mA, 2.05 and 2.52 mV at 50 mA,
 1.2 and 1.8 V range, `signoff sim ... line --at pinrail=1`, same circuit).
 `line.png` below shows both edges at tt.
 
@@ -544,16 +553,16 @@ and raises it again 1 us after VOUT has reached the 1.2 V output.
      - 4.4 mA
    * - 50 mA
      - 9.5 us
-     - 6.8 mV
+     - 6.7 mV
      - 11.7 us
-     - 358 mA
+     - 360 mA
 
 To move from 1.8 V to 1.2 V at light load, either pull EN low with RANGE and
 raise it once VOUT has reached 1.2 V, or draw extra load from VOUT during the
 change. With EN low the discharge device adds 130 and 153 uA at tt, which
 halves the time at 0.1 mA. At heavy load, change RANGE with EN high: the load
 takes the output down in about 10 us, and a restart from EN draws a new
-inrush, 358 mA at 50 mA. RANGE from low to high is not covered by these runs.
+inrush, 360 mA at 50 mA. RANGE from low to high is not covered by these runs.
 
 If another supply holds VOUT while EN is low, XMDIS and the divider draw
 current from it: 61 to 223 uA at 1.2 V and 67 to 271 uA at 1.8 V over the

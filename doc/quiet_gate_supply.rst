@@ -19,8 +19,10 @@ Circuit
   the high corner and hot), so a 1 us supply edge reaches the switch gates at
   less than a tenth of its slope.
 * Clamps: a diode-connected NMOS each way between VIN and QUIET (1u/1u, their
-  threshold raised by the body effect to about 1.1 V) keep QUIET within about
-  a volt of VIN after a deep dip or during a ramp from 0 V. A 0.9 V edge stays
+  threshold raised by the body effect; 10 nA at 1.10 V at tt, 0.95 V at
+  ff_hot and 1.21 V at ss_cold with the source at 3 V, from an operating point
+  of the kit's model) keep QUIET within about a volt of VIN after a deep dip
+  or during a ramp from 0 V. A 0.9 V edge stays
   under them: QUIET's steepest slope is the same with and without them.
 * Regeneration: each select pin (RANGE, T3..T0) passes its 20 um long input
   inverter on VIN, then two inverters on QUIET whose outputs drive the
@@ -94,8 +96,8 @@ core extracted, divider and mux schematic, 40 runs each).
      - 0 us
 
 With the pins tied to VIN, so that they move with the supply, the same bench
-at tt (ESR 10 mOhm, `--at pinrail=1`) gives 1.56 and 1.90 mV at 0.1 mA and
-2.07 and 2.54 mV at 50 mA in the 1.2 V and 1.8 V ranges, the same as with the
+at tt (ESR 10 mOhm, `--at pinrail=1`) gives 1.55 and 1.89 mV at 0.1 mA and
+2.05 and 2.52 mV at 50 mA in the 1.2 V and 1.8 V ranges, the same as with the
 pins at 2.7 V to within 0.01 mV, because only the input inverters see the
 pins.
 

@@ -77,8 +77,12 @@ simulated from their schematics.
 
 ## Results
 
-The figures below come from `signoff run signoff/outpost_rail.toml` on the
-tree of commit c592bbd (2026-12-25), whose verdict was SIGNOFF PASS. The core
+The figures below come from the CI run of commit 9257978 (`.ci/run` on a
+clean clone, 2026-12-25), whose `signoff run signoff/outpost_rail.toml` ended
+with SIGNOFF PASS. Every figure of a row that the signoff run of c592bbd also
+had is equal to it as printed here, except psrr (65.2 and 61.9 dB then) and
+startup_overshoot (1.55 % then), which the mux's quiet gate supply moved. The
+core
 is the extracted layout (C only) and the pass device, divider and mux are
 schematics; signoff labels such mixed runs "on the schematic". The
 model_agreement row compares the real-number model, with its parameters from
@@ -100,12 +104,12 @@ at each corner.
 | settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
 | dropout at 50 mA, 1.8 V | at most 800 mV | 438 mV | 594 mV (ss_cold) | met |
 | gate_low at 2.6 V, 50 mA | at most 1.3 V | judged at ss_cold only | 1.04 V (ss_cold) | met |
-| psrr at 1 kHz, 1 mA | at least 50 dB | 65.2 dB | 61.9 dB (ff_hot) | met |
+| psrr at 1 kHz, 1 mA | at least 50 dB | 64.9 dB | 61.7 dB (ff_hot) | met |
 | ground_current at 100 uA | at most 40 uA | 21.2 uA | tt only | met |
 | ground_current_stretch | at most 25 uA | 21.2 uA | tt only | met (stretch) |
 | startup to 1 % | at most 200 us | 4.6 us | 13.2 us (ss_hot) | met |
 | startup_fast | at most 50 us | 4.6 us | 13.2 us | met (stretch) |
-| startup_overshoot | at most 3 % | 0.18 % | 1.55 % (ff_cold) | met (stretch) |
+| startup_overshoot | at most 3 % | 0.18 % | 1.52 % (ff_cold) | met (stretch) |
 | model_agreement, the model's undershoot against the transistors' (1 to 50 mA, 300 mOhm) | at most 15 % | 0.67 % | 2.66 % (ss_hot, 1.8 V range) | met |
 | core_area | printed | 10,838 um2 | | printed (stretch) |
 | ground_current_corners (project), 0.1 mA | at most 40 uA | 21.2 uA | 22.1 uA (ff_hot) | met |
@@ -114,8 +118,8 @@ at each corner.
 | sleep_overshoot (project), 50 to 0.1 mA in 200 ns | at most 60 mV | 17.5 mV | 25.2 mV (ss_hot) | met |
 | sleep_settling (project), back within 1 % | printed | 33.5 us | 102 us (ss_hot) | printed |
 | release_overshoot (project), 50 to 1 mA, 10 mOhm | at most 20 mV, aim | 17.7 mV | 25.5 mV (ss_hot) | missed (stretch, signoff/pending) |
-| line_transient (project), VIN 2.7 to 3.6 V in 1 us and back, pins at 2.7 V, 0.1 and 50 mA | at most 60 mV | 2.54 mV | 2.97 mV (ff_hot, 50 mA) | met |
-| line_transient_light (project), the same at 0.1 mA | at most 10 mV | 1.90 mV | 2.08 mV (ss_cold) | met |
+| line_transient (project), VIN 2.7 to 3.6 V in 1 us and back, pins at 2.7 V, 0.1 and 50 mA | at most 60 mV | 2.52 mV | 2.94 mV (ff_hot, 50 mA) | met |
+| line_transient_light (project), the same at 0.1 mA | at most 10 mV | 1.89 mV | 2.07 mV (ff_cold) | met |
 | line_settling (project), back within 1 % after each edge | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
 | noise_total (project), 10 Hz to 100 kHz, 1 mA | printed | 93.9 / 137.8 uVrms | tt only | printed |
 | noise_density (project), 1 kHz, 1 mA | printed | 826 / 1237 nV/rtHz | tt only | printed |
@@ -178,15 +182,17 @@ On a fresh machine:
 | `.ci/run` | installs what the checks use (python3-venv from the distribution where venv or ensurepip is missing), then `make ci`, which makes the virtual environment, regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
 The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-12 min 25 s and 85 CPU-minutes (5033 s user, 83 s system) for commit
-1e2be44 (2026-12-25, `env -u HOME CI=true bash .ci/run` on a clean clone;
-spec check 634 s, planted faults 60 s), with figures identical to the signoff
-run of c592bbd. The slower machines of this workplace take about twice the
-wall time for the same CPU time. The new rows of this revision are short
-runs: wake_sleep (30 runs), the loop bench with NC held
-(20 runs), noise (2) and the iq bench at every corner (8 more). The lock check
-compared 2 of 2 locked files and passed, and `signoff/ldo_core.toml` ended
-with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`.
+13 min 4 s and 90 CPU-minutes (5339 s user, 81 s system) for commit 9257978
+(2026-12-25, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash
+.ci/run` on a clean clone with the shared folder beside it, so with the
+distribution's own python3 3.13 first on PATH; spec check 669 s, planted
+faults 57 s). The slower machines of this workplace take about twice the wall
+time for the same CPU time. This revision adds the line bench (40 runs of
+about 10 s) and about 8 s to each of the 60 trim samples, whose sweeps solve
+a few more points afresh with the mux's quiet gate supply (doc/quiet_gate_supply.rst).
+The lock check compared 2 of 2 locked files and passed, and
+`signoff/ldo_core.toml` ended with `SIGNOFF PASS ldo_core: 6 passed; not
+applicable: lef, rebuilt, goals`.
 
 The release run, `signoff run signoff/outpost_rail.toml --release` in the
 working tree of commit 72599ae (2026-12-25, 11 min 9 s, spec check 621 s,
