@@ -338,11 +338,9 @@ def plot_wake_sleep(figures):
             time_us = [1e6 * time for time in data["time"]]
             light = run.figure("vlight_v")
             change_mv = [1e3 * (value - light) for value in data["vout_v"]]
-            line, = wake.plot(time_us, change_mv, label=f"{name} range, ESR {esr * 1e3:g} mOhm")
-            sleep.plot(time_us, change_mv, color=line.get_color())
-            if vrange == 0 and esr == 0.01:
-                for axes in (wake_load, sleep_load):
-                    axes.plot(time_us, data["iload_ma"], color="0.3")
+            plot_windows(((wake, sleep), (wake_load, sleep_load)), time_us, change_mv,
+                         f"{name} range, ESR {esr * 1e3:g} mOhm",
+                         data["iload_ma"] if vrange == 0 and esr == 0.01 else None)
             for key, unit, note in (("wake_undershoot_mv", "mV", "0.1 to 50 mA in 200 ns, below the 0.1 mA output"),
                                     ("wake_settle_us", "us", "back within 1 % of the 50 mA output"),
                                     ("sleep_overshoot_mv", "mV", "50 to 0.1 mA in 200 ns, above the 0.1 mA output"),
@@ -360,6 +358,16 @@ def plot_wake_sleep(figures):
                    ("Wake: 0.1 to 50 mA at 5 us", "Sleep: 50 to 0.1 mA at 35 us"),
                    "Wake and sleep steps in 200 ns, tt, VIN 3.3 V",
                    ("curve_wake_sleep", "tt, range 0 and 1, ESR 10 and 300 mOhm"), "wake_sleep.png")
+
+
+def plot_windows(panels, time_us, change_mv, label, stimulus):
+    """One VOUT trace in both time windows, and the stimulus below them where given."""
+    (left, right), stimulus_axes = panels
+    line, = left.plot(time_us, change_mv, label=label)
+    right.plot(time_us, change_mv, color=line.get_color())
+    if stimulus is not None:
+        for axes in stimulus_axes:
+            axes.plot(time_us, stimulus, color="0.3")
 
 
 def finish_windows(figure, panels, limits, stimulus, titles, title, source, name):
@@ -395,11 +403,8 @@ def plot_line(figures):
             time_us = [1e6 * time for time in data["time"]]
             before = data["vout_v"][max(index for index, time in enumerate(time_us) if time <= 5)]
             change_mv = [1e3 * (value - before) for value in data["vout_v"]]
-            line, = rise.plot(time_us, change_mv, label=f"{name} range, {iload * 1e3:g} mA")
-            fall.plot(time_us, change_mv, color=line.get_color())
-            if vrange == 0 and iload == 1e-4:
-                for axes in (rise_supply, fall_supply):
-                    axes.plot(time_us, data["vin_v"], color="0.3")
+            plot_windows(((rise, fall), (rise_supply, fall_supply)), time_us, change_mv,
+                         f"{name} range, {iload * 1e3:g} mA", data["vin_v"] if vrange == 0 and iload == 1e-4 else None)
             for key, unit, note in (("line_rise_mv", "mV", "VIN 2.7 to 3.6 V in 1 us, peak from the output before"),
                                     ("line_fall_mv", "mV", "VIN 3.6 to 2.7 V in 1 us, peak from the output before"),
                                     ("line_rise_us", "us", "back within 1 % after the rising edge"),
