@@ -195,9 +195,10 @@ The lock check compared 2 of 2 locked files and passed, and
 applicable: lef, rebuilt, goals`.
 
 The release run, `signoff run signoff/outpost_rail.toml --release` in the
-working tree of commit 72599ae (2026-12-25, 11 min 9 s, spec check 621 s,
-planted faults 47 s, figures identical to the signoff run of c592bbd), ended
-with the line
+working tree of commit 9257978 (2026-12-25; cells, benches and configuration
+as committed, only documents edited during the run; 14 min 20 s while `make
+curves` ran beside it on 3 cores; spec check 800 s, planted faults 59 s; its
+values.csv identical to the CI run of 9257978), ended with the line
 
     SIGNOFF PASS outpost_rail: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
