@@ -82,13 +82,15 @@ crossings: venv build/gds/ldo_core.gds
 mismatch-corners: venv build/gds/ldo_core.gds
 	signoff sim $(CONFIG) loop --corner ss_cold,ff_cold --samples 12 --out build/signoff/mismatch_corners
 
-# NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents), and
-# supply ramps from 0 V with EN tied to VIN; outside CI, recorded in doc/quiet_gate_supply.rst
+# NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents),
+# supply ramps from 0 V and brown-outs with EN tied to VIN; outside CI, recorded in
+# doc/quiet_gate_supply.rst
 EVENTS := signoff sim doc/curves/curves.toml -j 4
 events: venv build/gds/ldo_core.gds
 	$(EVENTS) nc_junction --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=0.05 --at esr=0.01 --at event=0 --out build/events/nc_enable
 	$(EVENTS) nc_junction --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=1e-4 --at esr=0.01 --at event=1 --out build/events/nc_supply
-	$(EVENTS) supply_ramp --corner tt,ss_hot,ff_cold --at range=0,1 --at iload=1e-4 --at esr=0.01 --at tramp=1e-5,1e-4 --out build/events/supply_ramp
+	$(EVENTS) supply_ramp --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=1e-4 --at esr=0.01 --at tramp=1e-5,1e-4 --out build/events/supply_ramp
+	$(EVENTS) brownout --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --at iload=1e-4 --at esr=0.01 --out build/events/brownout
 
 # datasheet curves on the extracted core, outside CI; PNGs and figures.csv in doc/curves/
 CURVES := doc/curves/curves.toml

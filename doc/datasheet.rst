@@ -470,11 +470,19 @@ to within 0.01 mV (1.55 and 1.89 mV at 0.1 mA, 2.05 and 2.52 mV at 50 mA,
 `line.png` below shows both edges at tt.
 
 After a supply ramp from 0 V with EN and the high pins tied to VIN, the
-output overshoots by up to 2.01 % in 10 us ramps and 2.02 % in 100 us ramps,
+output overshoots by up to 2.01 % in 10 us ramps and 2.49 % in 100 us ramps,
 and where it does it comes back at the load's rate: up to 128 us to within
-1 % at ff_cold in the 1.2 V range, and 250 us at ss_hot in the 1.8 V range
-(`make events`, supply_ramp bench, tt, ss_hot and ff_cold, 0.1 mA, same
-circuit). The macro has no soft start yet.
+1 % at ff_cold in the 1.2 V range, and more than the 150 us window after a
+100 us ramp at ss_hot and ff_hot in the 1.8 V range (`make events`,
+supply_ramp bench, five corners, 0.1 mA, same circuit). The macro has no soft
+start yet.
+
+A brown-out from 3.3 to 1.2 V for 20 us, with 2 us edges, at 0.1 mA leaves
+the 1.2 V output within 0.40 % and inside its 1 % band. In the 1.8 V range
+the output falls 215 to 560 mV during the dip while 62 to 127 mA flows back
+from VOUT into VIN, because the macro has no reverse blocking yet, and it is
+back within 1 % at most 1.7 us after VIN returns, with at most 0.66 %
+overshoot (`make events`, brownout bench, five corners, same circuit).
 
 Ground current
 --------------

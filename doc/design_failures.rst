@@ -488,7 +488,9 @@ taps of about 200 kOhm, VFB dipped 7 to 12 mV before VOUT moved, and the loop
 dumped charge into the 1 uF that only the 0.1 mA load and the divider could
 remove. The output rose 18 to 31 mV and stayed more than 1 % high for up to
 the whole 50 us window after the edge (line bench, every corner, commit
-3dd3b32's mux, extracted core). At 50 mA both edges moved it 21 to 34 mV.
+3dd3b32's mux, extracted core). At 50 mA both edges moved it 21 to 34 mV,
+and after a brown-out to 1.2 V the 1.2 V output stayed 1.9 to 2.2 % high for
+more than 100 us (brownout bench of `make events`).
 
 Fix: the switch gates swing between GND and QUIET, VIN through a 12 us rppd
 and NMOS-capacitor filter, and the last two inverters of each select line sit

@@ -319,8 +319,8 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - Q4
      - During a brown-out to 1.2 V held 20 us QUIET falls to about 1.5 to 1.65 V, where the switches are near threshold at ss_cold.
      - minor
-     - With the inverters of Q3, QUIET follows VIN down to about a threshold above it in a deep dip (hand estimate, not run). Stated in doc/quiet_gate_supply.rst; the brown-out rows of the protection work are to run it.
-     - none yet; brown-out rows to come
+     - Run instead of estimated: the brownout bench (3.3 to 1.2 V for 20 us, 0.1 mA, five corners, both ranges) leaves the 1.2 V output within 0.40 % after the dip, where the mux of 3dd3b32 left it 1.9 to 2.2 % high for more than 100 us, and the 1.8 V output back within 1 % in at most 1.7 us. The clamps hold QUIET within about a volt of VIN.
+     - brownout bench of `make events`; brown-out rows of the protection work to come
    * - Q5
      - The plan gave no area; the filter is about 5,000 um2 drawn by estimate, 46 % of the core.
      - minor

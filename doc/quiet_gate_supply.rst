@@ -137,9 +137,15 @@ configuration) and on this one. Two figures are the 1.2 V / 1.8 V range.
    * - 10 us, ff_cold
      - overshoot 1.98 / 0 %, within 1 % from 124 / 9.9 us
      - overshoot 2.01 / 0 %, within 1 % from 128 / 9.9 us
-   * - 100 us, tt, ss_hot, ff_cold
-     - overshoot 1.58 to 2.04 %, 150 to 250 us to within 1 %
-     - overshoot 1.57 to 2.02 %, 149 to 250 us to within 1 %
+   * - 10 us, ss_cold
+     - overshoot 0.04 / 0.15 %
+     - overshoot 0.0004 / 0.07 %
+   * - 10 us, ff_hot
+     - overshoot 1.33 / 0.22 %, within 1 % from 49.2 / 10.3 us
+     - overshoot 1.32 / 0.09 %, within 1 % from 47.8 / 10.3 us
+   * - 100 us, every corner
+     - overshoot 1.35 to 2.51 %, 139 to 250 us to within 1 %
+     - overshoot 1.35 to 2.49 %, 138 to 250 us to within 1 %
 
 The ramps overshoot alike with either mux, by the start-up excess that the
 soft start of the protection work is to remove, and the 10 us ramps complete
@@ -148,15 +154,22 @@ the 10 us ramps at ff_cold did not overshoot, but the trim bench lost its
 convergence (see below). The supply current peaks are 64 to 752 mA and are
 unchanged.
 
-During a brown-out the filter holds QUIET up while VIN dips, until VIN is more
-than a threshold below it; then the second inverters of the low pins conduct
-from QUIET (by hand, about 2 uA each with VIN at 1.2 V) and pull QUIET down
-to about a threshold above VIN within a few microseconds. The switch gates
-stay above the 1.5 to 1.6 V that a switch passing the 0.6 V tap needs at
-ss_cold only while VIN stays above about 0.9 V, and the logic levels hold,
-because the NMOS of those inverters outpulls their long PMOS. No bench has
-run a brown-out on this circuit yet; the brown-out rows of the protection
-work will.
+A brown-out (the brownout bench of `make events`: VIN from 3.3 to 1.2 V in
+2 us, held 20 us, back in 2 us, EN and the high pins tied to VIN, 0.1 mA,
+ESR 10 mOhm, five corners) shows what the filter does on the way back. With
+the mux of 3dd3b32 the returning edge coupled through the switch gates, and
+in the 1.2 V range the output overshot 1.92 to 2.24 % and stayed more than
+1 % high past the end of the 101 us window at every corner. With the quiet
+gates it overshoots 0 to 0.40 % and does not leave the 1 % band. In the
+1.8 V range the dip itself is the same with either mux: the output falls 215
+to 560 mV and 62 to 127 mA flows back from VOUT into VIN (figure reverse_ma),
+because nothing blocks the reverse path yet; after the dip it overshoots at
+most 0.66 % and is back within 1 % in at most 1.7 us (0.89 % and 1.3 us with
+the old mux).
+
+During the dip the second inverters of the low pins conduct from QUIET once
+VIN is more than a threshold below it, and the clamps hold QUIET within about
+a volt of VIN, so QUIET follows the dip down to about a volt above VIN.
 
 With VIN in its operating range QUIET equals VIN to within millivolts, so a
 pin change is read as before, with EN high or low. A pin that changes while

@@ -176,7 +176,7 @@ On a fresh machine:
 | `make layout-png` | redraws `layout/ldo_core.png` |
 | `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
 | `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
-| `make events` | NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents) and supply ramps from 0 V, outside CI (figures in `doc/quiet_gate_supply.rst` and `doc/design_review.rst`) |
+| `make events` | NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents), supply ramps from 0 V and brown-outs at the five corners, outside CI (figures in `doc/quiet_gate_supply.rst` and `doc/design_review.rst`) |
 | `make model` | lints `model/outpost_rail.sv` with Verilator and runs its self-checking testbench in Icarus; part of `make ci` |
 | `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`, the core extracted except for the branch-current split, which reads the schematic's devices) and the model bench at tt, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (7 min 1 s on 3 cores for the circuit of c592bbd) |
 | `.ci/run` | installs what the checks use (python3-venv from the distribution where venv or ensurepip is missing), then `make ci`, which makes the virtual environment, regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
