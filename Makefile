@@ -1,7 +1,7 @@
 # Outpost-Rail build and checks
 
 CONFIG := signoff/outpost_rail.toml
-BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup pin_levels shutdown
+BENCHES := function codes feedback trim loop loadstep dropout psrr iq startup wake_sleep line noise pin_levels shutdown
 SIM := build/signoff/outpost_rail.sim
 
 .PHONY: all venv netlists layout layout-png check-netlists test model results signoff ci crossings mismatch-corners events curves clean
