@@ -38,12 +38,13 @@ let excess = abs(v(vout) - vbefore_v) - 0.01*vbefore_v
 let index = vector(length(time))
 let last = length(time) - 1
 let iout = vecmax(after*(excess gt 0)*index)
-if iout >= last
-  let brownout_settle_us = 1e6*(tend - tback)
+if iout eq 0
+  let brownout_settle_us = 0
 else
-  let brownout_settle_us = 1e6*(time[$&iout] - tback)
-  if iout eq 0
-    let brownout_settle_us = 0
+  if iout >= last
+    let brownout_settle_us = 1e6*(tend - tback)
+  else
+    let brownout_settle_us = 1e6*(time[$&iout] - tback)
   end
 end
 print vbefore_v dip_drop_mv reverse_ma brownout_overshoot_pct brownout_settle_us

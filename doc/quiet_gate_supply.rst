@@ -9,6 +9,11 @@ a select level that moves with the supply moves VFB. The switch gates
 therefore swing between GND and QUIET, a supply of their own that is VIN
 through a low-pass filter.
 
+Unless a figure says otherwise, the runs below simulate the core extracted
+from its layout (C only) with the pass device, divider and mux as schematics;
+the nc_junction bench runs the core's schematic, because it reads device
+currents by name.
+
 Circuit
 -------
 
