@@ -20,7 +20,9 @@ alter @vt3[pwl] = [ 0 3.3 5u 3.3 7u 1.2 27u 1.2 29u 3.3 ]
 if v(range0) > 0
   alter @vrange[pwl] = [ 0 3.3 5u 3.3 7u 1.2 27u 1.2 29u 3.3 ]
 end
-tran 20n 130u 0 50n
+* A 50 ns step stops ngspice (timestep too small) at the lockout's release in the 1.8 V range
+* at ss_cold and ff_cold, where VIN returns at 1 V/us.
+tran 10n 130u 0 10n
 let tback = 29u
 let tend = 130u
 

@@ -17,7 +17,10 @@ LFB fb vfb 1g
 CFB vfb ac 1
 VAC ac 0 dc 0 ac 1
 
-XDUT vin 0 vref vfb ibias en gate sense off ldo_core
+* the limit's sense current of the same load, its drain held at VOUT; the lockout reads good
+ILSENSE vin lsense {iload/5000}
+VOUT vout 0 1.2
+XDUT vin 0 vref vfb ibias en gate sense off vout lsense vin ldo_core
 
 .control
 save v(gate) v(vfb)

@@ -32,7 +32,7 @@ alter @vt3[pwl] = [ 0 0 $tramp $supply ]
 if v(range0) > 0
   alter @vrange[pwl] = [ 0 0 $tramp $supply ]
 end
-tran 20n $tstop 0 50n
+tran 10n $tstop 0 10n
 let vfinal_v = $vfinal
 
 * overshoot above the final output, peak supply current and the time to within 1 %

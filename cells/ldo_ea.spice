@@ -1,5 +1,5 @@
 * ldo_ea: error amplifier with bias and enable
-.subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF ENR ENB
+.subckt ldo_ea VIN GND INN INP OUT IBIAS EN IBUF ENR ENB SS UVOK RUN RUNB PBIAS
 
 * enable regeneration: the first inverter switches near VIN/2, so a pin high from 0.7 x VIN and
 * low to 0.3 x VIN reads right; 20 um long to keep its crowbar current near 0.1 uA between them
@@ -10,6 +10,24 @@ XMEP2 ENR ENB1 VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN2 ENR ENB1 GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMEP3 ENB ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN3 ENB ENR GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* floating EN reads low: a weak leak while enabled pulls a released pin below the first
+* inverter's threshold, and the keeper then holds it; at power-up the keeper alone holds it
+XMENLK EN NCAS GND GND sg13_hv_nmos w=0.5u l=20u ng=1
+XMENKP EN ENB1 GND GND sg13_hv_nmos w=0.5u l=20u ng=1
+
+* RUN = ENR and UVOK: the lockout holds the pass device off and resets the soft start,
+* but keeps the bias on for its own comparator
+XMRP1 RUNB ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMRP2 RUNB UVOK VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMRN1 RUNB ENR RN1 GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRN2 RN1 UVOK GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRP3 RUN RUNB VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMRN3 RUN RUNB GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* VREF filter with the bench's 10 kOhm: the input pair's gate kicks VREF whenever RUN or
+* SS moves the tail node
+XCREF GND INN GND GND sg13_hv_nmos w=10u l=10u ng=1
 
 * reference branch, 1 uA from IBIAS
 * long devices for mirror accuracy over the 1 uA to 12 uA ratios
@@ -38,6 +56,10 @@ XMPT TAIL PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=4
 XMP1 F1 INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=8
 XMP2 F2 INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=8
 
+* soft start: beside the reference device, equal to it, so the pair follows the lower of
+* VREF and SS; clamped well above VREF once the ramp is over
+XMPS F1 SS TAIL TAIL sg13_hv_pmos w=40u l=1u ng=8
+
 * folding sinks, 4 uA each (2 uA pair current plus 2 uA cascode branch)
 XMN3 F1 IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4
 XMN4 F2 IBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4
@@ -57,7 +79,7 @@ XMPL2 OUT XD VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 
 * EN low: ea_out to VIN so the follower is off; only leakage to overcome with the
 * amplifier's currents off, so near minimum to keep its drain capacitance off ea_out
-XMPOUT OUT ENR VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
+XMPOUT OUT RUN VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * Iq,base to the mirror stage, 1 uA
 XMPBUF IBUF PBIAS VIN VIN sg13_hv_pmos w=2u l=4u ng=1

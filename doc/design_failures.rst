@@ -523,3 +523,95 @@ needed true gmin or source stepping.
 Fix: one rppd with 23 bends, and a diode-connected NMOS each way between VIN
 and QUIET, which hold QUIET within about a volt of VIN. All 60 trim samples
 then solve without a failed stepping, at 30 s a sample.
+
+The current limit oscillated at 4.6 us in a short
+-------------------------------------------------
+
+Cause: the limit's integrating capacitor XCY was written with its gate on GND
+and its drain on Y (`XCY Y GND GND GND`), since the kit's MOS pins run drain,
+gate, source, bulk. Y then carried 8 fF instead of 0.9 pF, and a loop-gain
+run with the limit loop broken at XMCL's gate (a 1 MH choke and a 1 F
+injection capacitor, short of 0.1 Ohm applied, tt) crossed at 15.7 MHz with
+-280 deg of phase. In a transient short the supply current swung from 20 to
+465 mA every 4.6 us. An ideal 1 pF in the same run gave 737 kHz and 76 deg of
+margin.
+
+Fix: `XCY GND Y GND GND`. The short now settles at 110 mA with no ripple. The
+same pin order is checked on every MOS capacitor of the project (XCY, and the
+mux's XCQ, which was right).
+
+The output came back from a short with an overshoot only the load removed
+-------------------------------------------------------------------------
+
+Cause: after the short was removed the output recharged at the limit current
+(about 110 mA) up to its target, and the limit let go only there, so the end
+of the recharge was a 110 to 0.1 mA release step. At 0.1 mA the output rose
+1.6 % (1.8 V range) and 2.2 % (1.2 V range) and was still 1.2 % high 100 us
+later (tt, scratch deck).
+
+Fix: while the limit acts, XMSY (gate Y) pulls the soft-start node down to
+VFB, so the output returns on the soft-start ramp. The short bench gives
+27 to 41 us back within 1 % and at most 0.08 % overshoot over the corners
+(schematic core).
+
+A lockout with hysteresis left the operating point without a solution
+---------------------------------------------------------------------
+
+Cause: the first lockout shorted 6 of the divider's 30 lower units while it
+held, for a rising threshold of 2.125 V against 1.82 V falling. The loop that
+this closes is regenerative, so the DC solution has a fold. At ss_cold, where
+ngspice finds the operating point only by source stepping, the stepping
+stopped at VIN = 0.9 V inside the fold, and every bench at ss_cold failed its
+operating point. Removing either the hysteresis switch or the comparator's
+output sink let it converge.
+
+Fix: the lockout has no hysteresis; its rising and falling thresholds are the
+same comparator trip, 16 mV apart on the 400 us sweep from the comparator's
+own delay. The rising threshold (row uvlo_rising, below 2.5 V) is met with a
+wide margin.
+
+The lockout's first second stage drew 39 uA
+-------------------------------------------
+
+Cause: the comparator's output can only reach its tail node, 1.7 V at 3.3 V
+supply, and drove a CMOS inverter directly, which then conducted through both
+devices: 60.7 uA of ground current at 0.1 mA instead of 22 uA (tt).
+
+Fix: an NMOS with a current-source load from the comparator's own bias
+(0.1 uA) turns the output round at full swing before the inverter.
+
+Resetting the soft start abruptly stopped the simulator
+-------------------------------------------------------
+
+Cause: the reset switch XMSR was 1u/1u. When RUN fell on the lockout's trip it
+emptied the ramp capacitor, clamped near 1.26 V, into VFB within nanoseconds,
+and the slow supply sweep of the lockout bench (1.8 V range, tt) stopped with
+"timestep too small" at the trip.
+
+Fix: XMSR is 1u/20u (about 140 kOhm on), so SS follows VFB within about
+0.2 us. Its larger gate then put 75 mV of channel charge back onto SS and VFB
+as it opened, and a re-enable started the ramp that far below the output
+(7.8 % drop at ff_hot). Half-size dummies on RUN (XMSD1, XMSD2) take that
+charge back.
+
+A narrower soft-start device broke the operating point at ss_cold
+-----------------------------------------------------------------
+
+Cause: XMPS at half the width of the reference device would start the
+reference above VFB on a re-enable. With it, every operating point at
+ss_cold failed (gmin and source stepping), and so did tt in the 1.8 V range at
+50 mA. The reason was not found.
+
+Fix: XMPS stays equal to XMP1 (40u/1u), which converges at every corner.
+
+Supply ramps of 10 us stopped the simulator at a 50 ns step
+------------------------------------------------------------
+
+Cause: with the lockout and soft start in place, the 10 us supply ramp
+stopped with "timestep too small" at tt (1.8 V range, 50 mA, at the lockout's
+release near 2.06 V) and at ff_cold (1.2 V range, near VIN = 1.35 V, where the
+mux's inverters on QUIET switch). ngspice names VREF, but the nodes that moved
+most in the last steps were the mux's.
+
+Fix: the supply-ramp bench limits the step to 10 ns; both runs then complete,
+and so does every other corner. The circuit was not changed for it.

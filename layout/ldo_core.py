@@ -94,55 +94,50 @@ degeneration.append("GND")
 # The three rows that carry EAOUT and NC sit next to the cap, so that their columns stay short
 ROWS = [
     # folding sinks XMN3/XMN4, four fingers each as ABBAABBA between end dummies;
-    # cascodes XMN5, XMN6
+    # cascodes XMN5, XMN6; limit pull-up XMCL
     [(None, "GND", [
         dummy(2, 4, "GND"),
         mos(2, 4, "F1 GND F2 GND F1 GND F2 GND F1", "IBIAS " * 8),
         dummy(2, 4, "GND"),
         mos(4, 1, "F2 XD F2", "NCAS NCAS"),
         mos(4, 1, "F1 EAOUT F1", "NCAS NCAS"),
+        mos(2, 1, "VIN EAOUT", "Y"),
     ])],
     # pull-up mirror XM3/XM4 common-centroid with end dummies; XMOFF; lag network XMRC,
     # XMNCOFF; load mirror XMPL1/XMPL2 between dummies; XMPOUT
     [("VIN", "VIN", [
         mos(5, 1, "VIN VIN GATE VIN PD VIN GATE VIN PD VIN GATE VIN VIN", "VIN" + " PD" * 10 + " VIN"),
-        mos(5, 0.45, "VIN GATE VIN", "ENR ENR"),
+        mos(5, 0.45, "VIN GATE VIN", "RUN RUN"),
         mos(1, 20, "VIN NC", "PD"),
-        mos(1, 0.45, "NC VIN", "ENR"),
+        mos(1, 0.45, "NC VIN", "RUN"),
         dummy(4, 0.45, "VIN"),
         mos(4, 0.45, "XD VIN EAOUT", "XD XD"),
         dummy(4, 0.45, "VIN"),
-        mos(1, 0.45, "EAOUT VIN", "ENR"),
+        mos(1, 0.45, "EAOUT VIN", "RUN"),
     ])],
-    # enable inverters; input pair in its own well at TAIL: AABBBBAAAABBBBAA with end dummies
-    # tied to TAIL, because VIN on their junctions would forward-bias them into the well;
-    # follower XMF in a well at GATE
+    # enable inverters and the RUN gate's PMOS; input pair in its own well at TAIL:
+    # AABBBBAAAABBBBAA with end dummies tied to TAIL, because VIN on their junctions would
+    # forward-bias them into the well; soft-start input XMPS beside the pair, outside its
+    # centroid, with its drains between TAIL stripes; follower XMF in a well at GATE
     [("VIN", "VIN", [
         mos(1, 20, "ENB1 VIN", "EN"),
         mos(1, 0.45, "ENR VIN", "ENB1"),
         mos(1, 0.45, "OFF VIN", "ENR"),
+        mos(1, 0.45, "RUN VIN RUNB VIN", "RUNB ENR UVOK"),
      ]),
      ("TAIL", "TAIL", [
         mos(5, 1, "TAIL TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL F1 TAIL F2 TAIL F2 TAIL F1 TAIL TAIL",
             "TAIL VREF VREF" + " VFB" * 4 + " VREF" * 4 + " VFB" * 4 + " VREF VREF TAIL"),
+        mos(5, 1, "TAIL F1 TAIL F1 TAIL F1 TAIL F1 TAIL", "SS " * 8),
      ]),
      ("GATE", "GATE", [
         mos(5, 0.45, "GATE GND GATE GND GATE GND GATE", "EAOUT " * 6),
      ])],
-    # cascode bias diode XMNC0, 20 um long, in this short row rather than the bias row;
-    # tail, PMOS bias and its switch
+    # EN leak XMENLK and keeper XMENKP; RUN gate's NMOS; sense mirror XM1/XM2 as ABBA with
+    # dummies; amplifier bias and enable inverters; ramp pull-down XMSY
     [(None, "GND", [
-        mos(1, 20, "NCAS GND", "NCAS"),
-     ]),
-     ("VIN", "VIN", [
-        mos(2, 4, "VIN TAIL VIN TAIL VIN", "PBIAS " * 4),
-        mos(2, 4, "PBIAS VIN", "PBIAS"),
-        mos(1, 0.45, "PBIAS VIN", "ENR"),
-        mos(1, 4, "NCAS VIN", "PBIAS"),
-        mos(2, 4, "IBUF VIN", "PBIAS"),
-    ])],
-    # sense mirror XM1/XM2 as ABBA with dummies; amplifier bias and enable inverters
-    [(None, "GND", [
+        mos(0.5, 20, "EN GND EN", "NCAS ENB1"),
+        mos(0.5, 0.45, "RUNB RN1 GND RUN", "ENR UVOK RUNB"),
         dummy(5, 1, "GND"),
         mos(5, 1, "S1 SENSE", "SENSE"),
         mos(5, 1, "S2 PD S2", "SENSE SENSE"),
@@ -154,25 +149,75 @@ ROWS = [
         mos(0.5, 20, "ENB1 GND", "EN"),
         mos(0.5, 0.45, "ENR GND", "ENB1"),
         mos(0.5, 0.45, "OFF GND", "ENR"),
+        mos(1, 10, "SS VFB", "Y"),
     ])],
-    # degeneration XMD1/XMD2 interdigitated, end dummies; clamp bias XMB, XMB2
+    # degeneration XMD1/XMD2 interdigitated, end dummies; clamp bias XMB, XMB2; soft-start
+    # reset XMSR next to the bus to keep VFB's tracks short
     [(None, "GND", [
         mos(7, 2, " ".join(degeneration), "GND" + " IBUF" * 20 + " GND"),
         mos(1, 2, "IBUF GND", "IBUF"),
         mos(2, 2, "PD GND", "IBUF"),
+        mos(1, 1, "SS VFB", "RUNB"),
     ])],
+    # cascode bias diode XMNC0, 20 um long, in this short row rather than the bias row;
+    # soft-start ramp source XMSS1/XMSS2; tail, PMOS bias and its switch
+    [(None, "GND", [
+        mos(1, 20, "NCAS GND", "NCAS"),
+     ]),
+     ("VIN", "VIN", [
+        mos(0.5, 20, "VIN RAMP_MID SS", "PBIAS PBIAS"),
+        mos(2, 4, "VIN TAIL VIN TAIL VIN", "PBIAS " * 4),
+        mos(2, 4, "PBIAS VIN", "PBIAS"),
+        mos(1, 0.45, "PBIAS VIN", "ENR"),
+        mos(1, 4, "NCAS VIN", "PBIAS"),
+        mos(2, 4, "IBUF VIN", "PBIAS"),
+    ])],
+    # limit divider XMLN1/XMLN2: XMLN2's unit sits in the middle of XMLN1's ten on an Activ
+    # of its own, because no XMLN1 finger can share its drain stripe; dummies at the ends
+    [(None, "GND", [
+        mos(4, 8, "GND GND LD GND LD GND LD", "GND" + " LD" * 5),
+        mos(4, 8, "GND P", "LD"),
+        mos(4, 8, "LD GND LD GND LD GND GND", "LD " * 5 + "GND"),
+    ])],
+    # drain follower XMCD in a well at VOUT, limit cascode XMCG in a well at LSENSE;
+    # turn-round pair XMLP1/XMLP2 between dummies; XMCB, reference XMREF, integrator XCY
+    # and the VREF filter XCREF (NMOS with drain, source and body on GND) and the ramp
+    # clamp XMSC1/XMSC2
+    [("VOUT", "VOUT", [
+        mos(0.5, 1, "CG VOUT", "CG"),
+     ]),
+     ("LSENSE", "LSENSE", [
+        mos(5, 1, "LSENSE LD LSENSE LD LSENSE", "CG " * 4),
+     ]),
+     ("VIN", "VIN", [
+        dummy(4, 8, "VIN"),
+        mos(4, 8, "P VIN Y", "P P"),
+        dummy(4, 8, "VIN"),
+     ]),
+     (None, "GND", [
+        mos(1, 8, "CG GND", "IBIAS"),
+        mos(4, 4, "Y GND", "IBIAS"),
+        mos(10, 10, "GND GND GND", "Y Y"),
+        mos(10, 10, "GND GND", "VREF"),
+        mos(1, 2, "SS C1 GND", "SS C1"),
+     ])],
 ]
 
-PORTS = "VIN GND VREF VFB IBIAS EN GATE SENSE OFF".split()
+PORTS = "VIN GND VREF VFB IBIAS EN GATE SENSE OFF VOUT LSENSE UVOK".split()
 
 # Metal3 columns left to right. The lag network's nets (EAOUT, NC) come first and their
 # devices sit at the rows' right ends, because every fF on them lowers the phase margin;
-# VFB runs between VREF and GND, away from GATE.
-BUS = "NC EAOUT GATE VIN VREF VFB GND TAIL F1 F2 XD IBIAS PBIAS NCAS IBUF S1 S2 SENSE PD EN ENB1 ENR OFF".split()
+# VFB runs between VREF and GND, away from GATE. SS takes the last column, away from the
+# RUN logic, whose edges would kick the ramp.
+BUS = ("NC EAOUT GATE VIN VREF VFB GND TAIL F1 F2 XD IBIAS PBIAS NCAS IBUF S1 S2 SENSE PD EN ENB1 ENR OFF"
+       " RUN RUNB UVOK C1 Y P LD CG VOUT LSENSE SS").split()
 
 # Channel tracks from the devices outward: the lag nets, the amplifier's inputs and
-# folding nodes nearest the devices, rails between them and the outputs
-QUIET = "EAOUT NC VREF VFB F1 F2 XD TAIL VIN GND".split()
+# folding nodes nearest the devices, the ramp and the rails between them and the outputs
+QUIET = "EAOUT NC VREF VFB F1 F2 XD TAIL SS VIN GND".split()
+
+# Series nodes that stay in the diffusion shared by their two fingers, with no track
+LOCAL = {"RN1", "RAMP_MID"}
 
 
 def pitch(device):
@@ -222,7 +267,7 @@ for row_index, row in enumerate(ROWS):
             if net not in gate_nets:
                 gate_nets.append(net)
         for net in (stripe for device in devices for stripe in device["stripes"]):
-            if net not in drain_nets:
+            if net not in drain_nets and net not in LOCAL:
                 drain_nets.append(net)
     gate_nets.sort(key=lambda net: QUIET.index(net) if net in QUIET else len(QUIET))
     drain_nets.sort(key=lambda net: QUIET.index(net) if net in QUIET else len(QUIET))
@@ -272,6 +317,10 @@ for row_index, row in enumerate(ROWS):
             # each stripe up to its net's track
             for index, net in enumerate(device["stripes"]):
                 centre = device["x"] + 0.15 + index * pitch(device)
+                if net in LOCAL:
+                    # lengthen a narrow device's stripe to Metal1's minimum area (M1.d)
+                    box(METAL1, centre - 0.08, device_y, centre + 0.08, device_y + max(device["width"], 0.6))
+                    continue
                 box(METAL1, centre - 0.08, device_y + device["width"] - 0.1, centre + 0.08, drain_y[net])
                 via("Metal1", "Metal2", centre, drain_y[net])
                 x_left[("drain", net)] = min(x_left.get(("drain", net), 1e9), centre)
@@ -290,7 +339,7 @@ for net, track_y, left in tracks:
 
 # compensation cap XCC under the rows, its terminals next to the bus: top plate (TopMetal1)
 # on EAOUT, bottom plate (Metal5) on NC, as the netlist's XCC COMP NC orders them
-print("ldo_core.py: cap")
+print("ldo_core.py: caps")
 cap_x, cap_y = bus_left - 33.4, -27.0
 place("cmim", {"w": "25u", "l": "25u"}, cap_x, cap_y)
 nc_x, nc_y = cap_x + 27.6, cap_y + 19.0
@@ -303,6 +352,22 @@ via("Metal2", "Metal5", nc_x, nc_y, 2, 2)
 box(METAL5, cap_x + 25.3, nc_y - 0.35, nc_x, nc_y + 0.35)
 via("Metal2", "TopMetal1", eaout_x, eaout_y, 2, 2)
 box(TOPMETAL1, cap_x + 24.0, eaout_y - 1.05, eaout_x + 1.05, eaout_y + 1.05)
+
+# soft-start cap XCSS left of XCC, its top beside the first row: top plate (TopMetal1) on
+# SS, bottom plate (Metal5) on GND, as XCSS SS GND orders them; its stubs pass under XCC
+row_left = ROWS[0][0][2][0]["x"] - 1.0
+ramp_x, ramp_y = min(cap_x - 41.6, row_left - 41.0), cap_y
+place("cmim", {"w": "31.6u", "l": "31.6u"}, ramp_x, ramp_y)
+ground_x, ground_y = ramp_x + 34.2, ramp_y + 1.0
+ss_x, ss_y = ramp_x + 36.7, ramp_y + 4.0
+for net, stub_x, stub_y in (("GND", ground_x, ground_y), ("SS", ss_x, ss_y)):
+    box(METAL2, stub_x - 0.145, stub_y - 0.13, bus_x[net] + 0.145, stub_y + 0.13)
+    via("Metal2", "Metal3", bus_x[net], stub_y)
+    use_column(net, stub_y)
+via("Metal2", "Metal5", ground_x, ground_y, 2, 2)
+box(METAL5, ramp_x + 31.9, ground_y - 0.35, ground_x, ground_y + 0.35)
+via("Metal2", "TopMetal1", ss_x, ss_y, 2, 2)
+box(TOPMETAL1, ramp_x + 30.6, ss_y - 1.05, ss_x + 1.05, ss_y + 1.05)
 
 # bus columns and port labels
 for net, (low, high) in column_span.items():

@@ -16,6 +16,7 @@ TOP = ROOT / "cells" / "outpost_rail.spice"
 FIXTURE = ROOT / "benches" / "fixture.inc"
 MODEL = ROOT / "model" / "outpost_rail.sv"
 STEP_BENCH = ROOT / "model" / "tb_step.sv"
+EVENTS_BENCH = ROOT / "model" / "tb_events.sv"
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_RANGE")
 
@@ -38,6 +39,34 @@ MODEL_SETTLE = 600e-6
 # XMRC's Vsd with NC held below VIN: in its linear region, and saturated as on the load step
 LAG_SMALL = 0.01
 LAG_LARGE = 0.6
+
+# the output forced from 80 to 10 % of its nominal value, where the limit holds the pass current
+LIMIT_SPAN = (0.8, 0.1)
+
+# SS held from 0.3 V below VREF to 0.3 V above it, across the input pair's handover
+HANDOVER_SPAN = 0.3
+
+# the soft-start ramp is fitted from 0.1 to 0.7 V, below the clamp's knee; it reaches the clamp
+# within the run at every corner
+RAMP_SPAN = (0.1, 0.7)
+RAMP_STOP = 250e-6
+
+# VOUT above VIN for the pass device's reverse conduction
+REVERSE_RISE = 1.0
+
+# enable and short, on the model and the transistors at the corner's supply: EN rises at
+# EVENT_EDGE into EVENT_LOAD (a resistor), and 0.1 Ohm is ramped onto the output over 100 ns from
+# SHORT_START. Inrush is the peak supply current before the short, the short current the mean
+# supply current over its last 10 us, as in benches/short.sp.
+EVENT_EDGE = 5e-6
+EVENT_RISE = 100e-9
+EVENT_LOAD = 5e-2
+EVENT_ESR = 0.01
+SHORT_START = 120e-6
+SHORT_RAMP = 100e-9
+SHORT_END = 150e-6
+SHORT_OHM = 0.1
+SHORT_AVERAGE = 10e-6
 
 VREF = 0.6
 BOLTZMANN_Q = 8.617333e-5
@@ -70,7 +99,7 @@ RESR cesr 0 {{esr}}
 VPRB x y 0 AC 1
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
 .control
-save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(xdut.xcore.xmir_nc) i(vamm)
+save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v({pd}) v({nc}) i(vamm) v({pbias}) v(ibias)
 {points}
 .endc
 .end
@@ -79,9 +108,9 @@ save x y v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(xdut.x
 BLOCKS_POINT = """\
 alter rload = {rload}
 op
-print v(vout) v(xdut.gate) v(xdut.xcore.eaout) v(xdut.xcore.xmir_pd) v(y) i(vamm)
+print v(vout) v(xdut.gate) v(xdut.xcore.eaout) v({pd}) v(y) i(vamm) v({pbias}) v(ibias)
 ac dec 10 100 10meg
-wrdata blocks_ac_{index}.txt v(y) v(xdut.xcore.eaout) v(xdut.gate) v(xdut.xcore.xmir_nc) v(xdut.xcore.xmir_pd)
+wrdata blocks_ac_{index}.txt v(y) v(xdut.xcore.eaout) v(xdut.gate) v({nc}) v({pd})
 """
 
 # the lag channel XMRC at each operating point, NC held below VIN by a source: XCC blocks its DC, so
@@ -91,7 +120,7 @@ RLOAD vout 0 {rload}
 CL vout cesr 1u
 RESR cesr 0 {{esr}}
 VPRB x y 0
-VNC vin xdut.xcore.xmir_nc DC {small}
+VNC vin {nc} DC {small}
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
 .control
 {points}
@@ -103,19 +132,21 @@ LAG_POINT = """\
 alter rload = {rload}
 alter vnc dc = {small}
 op
-print v(xdut.xcore.xmir_pd) i(vnc)
+print v({pd}) i(vnc)
 alter vnc dc = {large}
 op
-print v(xdut.xcore.xmir_pd) i(vnc)
+print v({pd}) i(vnc)
 """
 
 # the amplifier's output against its input down to the output's floor, loop open, the divider side
-# left to the divider
+# left to the divider; the limit's sense node is held at GND, so that XMCG passes nothing and the
+# limit leaves ea_out to the amplifier
 FLOOR_DECK = DECK_HEAD + """\
 RLOAD vout 0 {rload}
 CL vout cesr 1u
 RESR cesr 0 {{esr}}
 VFLOOR y 0 {vref}
+VLSENSE xdut.lsense 0 0
 XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
 .control
 save y v(xdut.xcore.eaout) v(xdut.gate)
@@ -133,7 +164,8 @@ VGATE gate 0 {vgate}
 VOUT vout 0 {vout}
 VSENSE sense 0 {vsense}
 VOFF off 0 0
-XP vin 0 gate vout sense off ldo_pass
+VLSENSE lsense 0 {vsense}
+XP vin 0 gate vout sense off lsense ldo_pass
 .control
 save i(vout) i(vsense)
 dc vgate {gate_low} {gate_high} 10m
@@ -143,6 +175,82 @@ wrdata pass_gate.txt ipass isense
 dc vout 0 {vout} 10m
 let idrain = i(vout)
 wrdata pass_drain.txt idrain
+alter vgate dc = {vdd}
+dc vout {vdd} {reverse_high} 5m
+let ireverse = -i(vout)
+wrdata pass_reverse_off.txt ireverse
+alter vgate dc = 0
+dc vout {vdd} {reverse_high} 5m
+let ireverse = -i(vout)
+wrdata pass_reverse_on.txt ireverse
+.endc
+.end
+"""
+
+# the limit in the regulator, its output forced below the regulated value and swept down: the loop
+# asks for more than the limit at every point, so the pass current is the limit's, with the sense
+# device, XMCG's drain follower and the integrator acting as they do in a short
+LIMIT_DECK = DECK_HEAD + """\
+VOUT vout 0 {high}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
+.control
+save i(vout)
+dc vout {high} {low} {step}
+wrdata limit.txt i(vout)
+.endc
+.end
+"""
+
+# the soft start alone from 0 V: RUN low holds SS on VFB (GND) for 1 us, then lets the ramp go;
+# PBIAS is driven at its level in the regulator
+SOFTSTART_DECK = """\
+.include "{header}"
+.include "{netlist}"
+{child}
+VIN vin 0 {{vdd}}
+VPBIAS pbias 0 {pbias}
+VFB vfb 0 0
+VRUN run 0 PWL(0 0 1u 0 1.01u {{vdd}})
+VRUNB runb 0 PWL(0 {{vdd}} 1u {{vdd}} 1.01u 0)
+XSS {ports} ldo_softstart
+.control
+save v(ss)
+tran 50n {stop} 0 50n
+wrdata softstart.txt v(ss)
+.endc
+.end
+"""
+
+# the input pair's handover from SS to VREF: SS held by a source and swept across VREF in the
+# regulator at light load, where VFB is the reference the amplifier follows
+HANDOVER_DECK = DECK_HEAD + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+VPRB x y 0
+VSS {ss} 0 {low}
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 x y outpost_rail_loop
+.control
+save y
+dc vss {low} {high} 5m
+wrdata handover.txt v(y)
+.endc
+.end
+"""
+
+# the lockout alone, VIN swept down from the corner's supply; with no hysteresis a DC sweep is the
+# slow sweep. IBIAS is driven at its level in the regulator.
+UVLO_DECK = """\
+.include "{header}"
+.include "{netlist}"
+VIN vin 0 {vdd}
+VREF vref 0 {vref}
+VIBIAS ibias 0 {ibias}
+XUV {ports} ldo_uvlo
+.control
+save v(ok)
+dc vin {vdd} {low} -1m
+wrdata uvlo.txt v(ok)
 .endc
 .end
 """
@@ -194,6 +302,23 @@ wrdata step.txt v(vout)
 .end
 """
 
+# enable into a resistive load, then the short; the operating point is the disabled regulator
+EVENTS_DECK = DECK_HEAD.replace("VEN en0 0 {{vdd}}", "VEN en0 0 PWL(0 0 {edge} 0 {edge_end} {{vdd}})") + """\
+RLOAD vout 0 {rload}
+CL vout cesr 1u
+RESR cesr 0 {{esr}}
+VGSHORT gshort 0 PWL(0 0 {short_start} 0 {short_full} {conductance})
+BSHORT vout short I = v(gshort)*v(vout,short)
+VSHORT short 0 0
+XDUT vin 0 vout vref ibias en rng t3 t2 t1 t0 outpost_rail
+.control
+save v(vout) i(vamm)
+tran 50n {end} 0 50n
+wrdata events.txt i(vamm) v(vout)
+.endc
+.end
+"""
+
 
 def run_spice(folder, name, text):
     """Run one deck in batch mode and return its log, or raise on any failure."""
@@ -209,6 +334,38 @@ def run_spice(folder, name, text):
         reason = problem[0].strip() if problem else f"exit code {done.returncode}"
         raise ExtractionError(f"{name} failed: {reason}; see {log}")
     return output
+
+
+def defines(netlist, cell):
+    """Whether the netlist holds the cell as a subcircuit of its own."""
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", Path(netlist).read_text(), re.I | re.M) is not None
+
+
+def core_nodes(netlist):
+    """Nodes inside the core: the mirror stage's NC and PD, hierarchical in the schematic and flat in
+    the extracted core, and the core's own PBIAS and SS."""
+    separator = "." if defines(netlist, "ldo_mirror") else "_"
+    return dict(nc=f"xdut.xcore.xmir{separator}nc", pd=f"xdut.xcore.xmir{separator}pd",
+                pbias="xdut.xcore.pbias", ss="xdut.xcore.ss")
+
+
+def child(netlist, cell):
+    """An include of a child's schematic where the netlist holds it flat inside the extracted core."""
+    return "" if defines(netlist, cell) else f'.include "{ROOT / "cells" / (cell + ".spice")}"'
+
+
+def ports(netlist, cell, nodes):
+    """A block's instance nodes in the order of its ports, from the netlist or else its schematic,
+    each named by its port; a port that nodes does not name is refused."""
+    for path in (Path(netlist), ROOT / "cells" / f"{cell}.spice"):
+        found = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", path.read_text(), re.I | re.M)
+        if found:
+            names = [name.lower() for name in found[1].replace("\n+", " ").split() if "=" not in name]
+            missing = [name for name in names if name not in nodes]
+            if missing:
+                raise ExtractionError(f"{cell} has ports {', '.join(missing)}, which its deck does not drive")
+            return " ".join(nodes[name] for name in names)
+    raise ExtractionError(f"no subcircuit {cell} in {netlist} or cells/")
 
 
 def printed(log, name, count=None):
@@ -363,21 +520,20 @@ def drain_capacitance(x):
     return level / (2 * level + 1)
 
 
-def fit_lag_channel(vsg, vsd, current, phi_t):
-    """Fit I = IS (ekv(x) - ekv(x - Vsd/phi_t)), x = (Vsg - VT)/(N phi_t), to the lag channel; returns (IS, VT, N).
+def fit_channel(vsg, vsd, current, phi_t, slopes, what):
+    """Fit I = IS (ekv(x) - ekv(x - Vsd/phi_t)), x = (Vsg - VT)/(N phi_t), to a channel; returns (IS, VT, N).
 
-    The points hold each load's Vsg at a small and at a saturating Vsd, so the ratio of the two (the
-    knee) fixes the channel's own slope factor. Least squares on ln(I)."""
+    Least squares on ln(I) over a grid of VT and of the given slope factors; a fit at the grid's end
+    is refused."""
     vsg, vsd, current = (np.asarray(value, float) for value in (vsg, vsd, current))
     if vsg.ndim != 1 or vsg.size < 4 or vsd.shape != vsg.shape or current.shape != vsg.shape:
-        raise ExtractionError(f"the lag channel's points do not match: {vsg.shape}, {vsd.shape}, {current.shape}")
+        raise ExtractionError(f"{what}'s points do not match: {vsg.shape}, {vsd.shape}, {current.shape}")
     values = np.concatenate([vsg, vsd, current])
     if not np.all(np.isfinite(values)) or np.any(current <= 0) or np.any(vsd <= 0):
-        raise ExtractionError(f"the lag channel's currents are not all positive numbers: {current}")
+        raise ExtractionError(f"{what}'s currents are not all positive numbers: {current}")
     if np.ptp(vsd) <= 0:
-        raise ExtractionError("the lag channel was probed at one Vsd only")
+        raise ExtractionError(f"{what} was probed at one Vsd only")
     thresholds = np.arange(0.0, 1.5, 0.001)[:, None]
-    slopes = np.arange(1.0, 2.5, 0.005)
     log_current = np.log(current)
     best = None
     for slope in slopes:
@@ -392,8 +548,156 @@ def fit_lag_channel(vsg, vsd, current, phi_t):
     # Refuse a fit that ran to its grid's end: the knee is then not the channel's
     _, scale, threshold, slope = best
     if threshold in (thresholds[0, 0], thresholds[-1, 0]) or slope in (slopes[0], slopes[-1]):
-        raise ExtractionError(f"the lag channel's fit ran to its grid's end (VT {threshold:g} V, N {slope:g})")
+        raise ExtractionError(f"{what}'s fit ran to its grid's end (VT {threshold:g} V, N {slope:g})")
     return scale, threshold, slope
+
+
+def fit_lag_channel(vsg, vsd, current, phi_t):
+    """The lag channel XMRC from each load's Vsg at a small and at a saturating Vsd; returns (IS, VT, N).
+
+    The ratio of the two currents (the knee) fixes the channel's own slope factor."""
+    return fit_channel(vsg, vsd, current, phi_t, np.arange(1.0, 2.5, 0.005), "the lag channel")
+
+
+def fit_reverse(rise, off_current, on_current, on_drive, phi_t):
+    """Fit the pass device's reverse conduction, VOUT above VIN by rise; returns (IS_R, VT_R, N_R, R_REV).
+
+    VOUT is then the source, with Vsg = VOUT - GATE. With GATE at VIN the channel alone sets the
+    current, which fit_channel takes from 1 uA to 0.2 A. With GATE on_drive below VIN the channel's
+    triode current falls short of that law at its high gate drive, and the shortfall is taken as a
+    series resistance, I = 1/(1/I_channel + R_REV/rise), from 0.1 V of rise."""
+    rise, off_current, on_current = (np.asarray(value, float) for value in (rise, off_current, on_current))
+    if rise.ndim != 1 or off_current.shape != rise.shape or on_current.shape != rise.shape:
+        raise ExtractionError(f"the reverse sweeps do not match: {rise.shape}, {off_current.shape}, {on_current.shape}")
+    if not np.all(np.isfinite(np.concatenate([rise, off_current, on_current]))):
+        raise ExtractionError("a reverse sweep holds a value that is not a finite number")
+    used = (rise > 0) & (off_current > 1e-6) & (off_current < 0.2)
+    if used.sum() < 5:
+        raise ExtractionError(f"the reverse sweep with GATE at VIN holds {used.sum()} usable points")
+    scale, threshold, slope = fit_channel(rise[used], rise[used], off_current[used], phi_t,
+                                          np.arange(0.6, 2.0, 0.005), "the reverse channel")
+
+    # Series resistance from the triode sweep
+    strong = rise >= 0.1
+    if strong.sum() < 3 or np.any(on_current[strong] <= 0):
+        raise ExtractionError("the reverse sweep with GATE low holds no positive currents from 0.1 V of rise")
+    x = (on_drive + rise[strong] - threshold) / (slope * phi_t)
+    channel = scale * (ekv(x) - ekv(x - rise[strong] / phi_t))
+    resistance = float(np.median(rise[strong] / on_current[strong] - rise[strong] / channel))
+    if not resistance > 0:
+        raise ExtractionError(f"the reverse channel with GATE low carries more than its law ({resistance:g} Ohm)")
+    return scale, threshold, slope, resistance
+
+
+def fit_limit(vout, current):
+    """The limit from the pass current with the output forced below regulation: the median of the
+    sweep, refused unless the current is flat within 10 %, as the limit holds it."""
+    vout, current = np.asarray(vout, float), np.asarray(current, float)
+    if vout.ndim != 1 or vout.size < 5 or current.shape != vout.shape:
+        raise ExtractionError(f"the limit sweep holds {vout.shape} outputs and {current.shape} currents")
+    if not np.all(np.isfinite(np.concatenate([vout, current]))) or np.any(current <= 0):
+        raise ExtractionError("the limit sweep's currents are not all positive numbers")
+    if current.max() > 1.1 * current.min():
+        raise ExtractionError(f"the pass current runs from {current.min():g} to {current.max():g} A with the output "
+                              "forced: no limit holds it")
+    return float(np.median(current))
+
+
+def fit_ramp(time, level, low, high):
+    """The soft-start ramp's rate from low to high by least squares, and the clamp it settles on.
+
+    The last tenth of the run must have settled within 2 mV. Returns (rate in V/s, clamp in V)."""
+    time, level = np.asarray(time, float), np.asarray(level, float)
+    if time.ndim != 1 or time.size < 10 or level.shape != time.shape:
+        raise ExtractionError(f"the ramp holds {time.shape} times and {level.shape} levels")
+    if not np.all(np.isfinite(np.concatenate([time, level]))) or np.any(np.diff(time) <= 0):
+        raise ExtractionError("the ramp's record is not a finite, rising time axis")
+    used = (level >= low) & (level <= high)
+    if used.sum() < 5:
+        raise ExtractionError(f"the ramp holds {used.sum()} points from {low:g} to {high:g} V")
+    rate = float(np.polyfit(time[used], level[used], 1)[0])
+    if rate <= 0:
+        raise ExtractionError(f"SS falls at {-rate:g} V/s where it should ramp")
+
+    # Clamp at the end of the run
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    if np.ptp(level[tail]) > 2e-3:
+        raise ExtractionError(f"SS moves {np.ptp(level[tail]) * 1e3:.1f} mV in the last tenth of the run: not clamped")
+    clamp = float(level[-1])
+    if clamp <= high:
+        raise ExtractionError(f"SS settles at {clamp:g} V, inside the ramp's span")
+    return rate, clamp
+
+
+def soft_min(ss, vref, width):
+    """The reference the input pair follows with SS beside VREF, -w ln(exp(-SS/w) + exp(-VREF/w))."""
+    ss = np.asarray(ss, float)
+    return np.minimum(ss, vref) - width * np.log1p(np.exp(-np.abs(ss - vref) / width))
+
+
+def fit_handover(ss, vfb, vref, phi_t):
+    """Fit VFB = soft_min(SS, VREF, N phi_t) + offset to the regulator with SS held; returns (N, offset).
+
+    The offset is the amplifier's own, which the model keeps in its gain. Least squares over a grid
+    of N, refused at the grid's end."""
+    ss, vfb = np.asarray(ss, float), np.asarray(vfb, float)
+    if ss.ndim != 1 or ss.size < 10 or vfb.shape != ss.shape:
+        raise ExtractionError(f"the handover sweep holds {ss.shape} SS levels and {vfb.shape} outputs")
+    if not np.all(np.isfinite(np.concatenate([ss, vfb]))):
+        raise ExtractionError("the handover sweep holds a value that is not a finite number")
+    if not ss.min() < vref < ss.max():
+        raise ExtractionError(f"the handover sweep of SS ({ss.min():g} to {ss.max():g} V) does not cross VREF")
+    slopes = np.arange(0.8, 4.0, 0.005)
+    best = None
+    for slope in slopes:
+        shape = soft_min(ss, vref, slope * phi_t)
+        offset = np.mean(vfb - shape)
+        error = np.sum((shape + offset - vfb) ** 2)
+        if best is None or error < best[0]:
+            best = (error, float(slope), float(offset))
+    _, slope, offset = best
+    if slope in (slopes[0], slopes[-1]):
+        raise ExtractionError(f"the handover's fit ran to its grid's end (N {slope:g})")
+    return slope, offset
+
+
+def falling_threshold(vin, ok):
+    """VIN where OK first falls through VIN/2 on a sweep down, interpolated between the points."""
+    vin, ok = np.asarray(vin, float), np.asarray(ok, float)
+    if vin.ndim != 1 or vin.size < 3 or ok.shape != vin.shape:
+        raise ExtractionError(f"the lockout sweep holds {vin.shape} supplies and {ok.shape} outputs")
+    if not np.all(np.isfinite(np.concatenate([vin, ok]))) or np.any(np.diff(vin) >= 0):
+        raise ExtractionError("the lockout sweep is not a finite sweep down")
+    margin = ok - vin / 2
+    if margin[0] <= 0:
+        raise ExtractionError(f"the lockout holds at the top of the sweep ({vin[0]:g} V)")
+    below = np.nonzero(margin <= 0)[0]
+    if below.size == 0:
+        raise ExtractionError(f"the lockout does not trip down to {vin[-1]:g} V")
+    index = below[0]
+    share = margin[index - 1] / (margin[index - 1] - margin[index])
+    return float(vin[index - 1] + (vin[index] - vin[index - 1]) * share)
+
+
+def window(time, value, start, stop):
+    """The samples of a record from start to stop, with the record's values interpolated at both ends."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or value.shape != time.shape or not np.all(np.isfinite(np.concatenate([time, value]))):
+        raise ExtractionError("a record is not two finite columns of one length")
+    if time.size < 3 or time[0] > start or time[-1] < stop or not start < stop:
+        raise ExtractionError(f"the record from {time[0]:g} to {time[-1]:g} s does not span {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    return times, np.interp(times, time, value)
+
+
+def window_peak(time, value, start, stop):
+    return float(window(time, value, start, stop)[1].max())
+
+
+def window_mean(time, value, start, stop):
+    times, values = window(time, value, start, stop)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
 
 
 def fit_vsg(load, shift, slope, phi_t):
@@ -483,19 +787,23 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     """Run the block decks in folder and return the model's parameters as a dict."""
     vnom = VREF * (2 + output_range)
     phi_t = BOLTZMANN_Q * (temp + 273.15)
-    head = dict(header=header, netlist=netlist, top=TOP, fixture=FIXTURE, range=output_range, esr=STEP_ESR)
+    nodes = core_nodes(netlist)
+    head = dict(header=header, netlist=netlist, top=TOP, fixture=FIXTURE, range=output_range, esr=STEP_ESR, **nodes)
     params = {"VIN_EXTRACT": vdd, "TEMP_C": temp, "PHI_T": phi_t, "RANGE_EXTRACT": output_range}
 
     # Operating points and block transfers in the regulator, loop opened at VFB
-    points = "".join(BLOCKS_POINT.format(rload=f"{vnom / load:.6g}", index=index) for index, load in enumerate(LOADS))
+    points = "".join(BLOCKS_POINT.format(rload=f"{vnom / load:.6g}", index=index, **nodes)
+                     for index, load in enumerate(LOADS))
     log = run_spice(folder, "blocks", BLOCKS_DECK.format(**head, rload=f"{vnom / LOADS[0]:.6g}", points=points))
     count = len(LOADS)
     vout = np.array(printed(log, "v(vout)", count))
     gate = np.array(printed(log, "v(xdut.gate)", count))
     ea_out = np.array(printed(log, "v(xdut.xcore.eaout)", count))
-    diode = vdd - np.array(printed(log, "v(xdut.xcore.xmir_pd)", count))
+    diode = vdd - np.array(printed(log, f"v({nodes['pd']})", count))
     vfb = np.array(printed(log, "v(y)", count))
     supply = np.array(printed(log, "i(vamm)", count))
+    pbias = float(np.median(printed(log, f"v({nodes['pbias']})", count)))
+    ibias = float(np.median(printed(log, "v(ibias)", count)))
     load_current = vout / (vnom / np.array(LOADS))
 
     # Divider and mux in both ranges: DC ratio, and in this range the string's resistance and its transfer
@@ -516,11 +824,12 @@ def extract(folder, header, netlist, vdd, temp, output_range):
             zero_1, pole_1, zero_2, pole_2 = fit_divider(data[band, 0], data[band, 1] + 1j * data[band, 2])
             params.update(R_DIV=resistance, DIV_TZ1=zero_1, DIV_TP1=pole_1, DIV_TZ2=zero_2, DIV_TP2=pole_2)
 
-    # Pass device alone: saturation sweep at the nominal output, then the drain sweep at the full load's gate;
-    # SENSE sits near its level at the full load
+    # Pass device alone: saturation sweep at the nominal output, the drain sweep at the full load's gate, then
+    # VOUT above VIN with GATE at VIN and with GATE at GND; SENSE and LSENSE sit near their level at the full load
     sense = 1.0
     log = run_spice(folder, "pass", PASS_DECK.format(header=header, netlist=netlist, vgate=gate[-1], vout=vnom,
-                                                    vsense=sense, gate_low=vdd - 1.6, gate_high=vdd - 0.3))
+                                                    vsense=sense, gate_low=vdd - 1.6, gate_high=vdd - 0.3, vdd=vdd,
+                                                    reverse_high=vdd + REVERSE_RISE))
     data = read_columns(folder / "pass_gate.txt", 4)
     vsg, i_pass, i_sense = vdd - data[:, 0], data[:, 1], data[:, 3]
     is_p, vt_p, n_p = fit_pass(vsg, i_pass, phi_t)
@@ -532,6 +841,14 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     # The sweep's currents hold the output conductance at its Vsd, which the model applies on its own
     is_p /= 1 + lam * (vdd - vnom)
     params.update(IS_P=is_p, VT_P=vt_p, N_P=n_p, LAMBDA_P=lam, SENSE_RATIO=sense_ratio)
+
+    # Reverse conduction: VOUT is the source, so the current flows from VOUT into VIN
+    off = read_columns(folder / "pass_reverse_off.txt", 2)
+    on = read_columns(folder / "pass_reverse_on.txt", 2)
+    if off.shape != on.shape or np.max(np.abs(off[:, 0] - on[:, 0])) > 1e-9:
+        raise ExtractionError("the two reverse sweeps do not share their VOUT points")
+    is_r, vt_r, n_r, r_rev = fit_reverse(off[:, 0] - vdd, off[:, 1], on[:, 1], vdd, phi_t)
+    params.update(IS_R=is_r, VT_R=vt_r, N_R=n_r, R_REV=r_rev)
 
     # Pass current at each operating point: what the load and the divider draw
     pass_current = load_current + vout / resistance
@@ -555,10 +872,11 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     # Lag network: the mirror stage's diode against the load, then XMRC's channel from its currents with
     # NC held below VIN at each operating point
     is_d, ib_d, vt_d = fit_vsg(pass_current, diode, n_p, phi_t)
-    points = "".join(LAG_POINT.format(rload=f"{vnom / load:.6g}", small=LAG_SMALL, large=LAG_LARGE) for load in LOADS)
+    points = "".join(LAG_POINT.format(rload=f"{vnom / load:.6g}", small=LAG_SMALL, large=LAG_LARGE, **nodes)
+                     for load in LOADS)
     log = run_spice(folder, "lag", LAG_DECK.format(**head, rload=f"{vnom / LOADS[0]:.6g}", small=LAG_SMALL,
                                                   points=points))
-    held = vdd - np.array(printed(log, "v(xdut.xcore.xmir_pd)", 2 * count))
+    held = vdd - np.array(printed(log, f"v({nodes['pd']})", 2 * count))
     if np.max(np.abs(held - np.repeat(diode, 2))) > 1e-3:
         raise ExtractionError(f"holding NC moved the mirror stage's diode: Vsg {held} against {diode}")
     lag_current = -np.array(printed(log, "i(vnc)", 2 * count))
@@ -602,6 +920,34 @@ def extract(folder, header, netlist, vdd, temp, output_range):
     params.update(K_I=k_i, IQ_BASE=iq_base, IQ_OFF=printed(log, "i(vamm)", 1)[0])
     params["G_DIS"] = -printed(log, "i(vout)", 1)[0] / vnom - 1 / resistance
 
+    # Current limit: the regulator with its output forced low; the pass current is the source's and the divider's
+    high, low = (share * vnom for share in LIMIT_SPAN)
+    run_spice(folder, "limit", LIMIT_DECK.format(**head, high=high, low=low, step=-vnom / 40))
+    data = read_columns(folder / "limit.txt", 2)
+    params["I_LIM"] = fit_limit(data[:, 0], data[:, 1] + data[:, 0] / resistance)
+
+    # Soft start: the ramp's rate and clamp alone, then the input pair's handover in the regulator
+    names = {name: name for name in ("vin", "vfb", "pbias", "run", "runb", "ss")}
+    run_spice(folder, "softstart", SOFTSTART_DECK.format(header=header, netlist=netlist,
+                                                          child=child(netlist, "ldo_softstart"),
+                                                          ports=ports(netlist, "ldo_softstart", {**names, "gnd": "0"}),
+                                                          pbias=pbias, stop=RAMP_STOP))
+    data = read_columns(folder / "softstart.txt", 2)
+    ss_rate, ss_clamp = fit_ramp(data[:, 0], data[:, 1], *RAMP_SPAN)
+    run_spice(folder, "handover", HANDOVER_DECK.format(**head, rload=f"{vnom / LOADS[1]:.6g}",
+                                                        low=VREF - HANDOVER_SPAN, high=VREF + HANDOVER_SPAN))
+    data = read_columns(folder / "handover.txt", 2)
+    n_ss, handover_offset = fit_handover(data[:, 0], data[:, 1], VREF, phi_t)
+    params.update(SS_RATE=ss_rate, SS_CLAMP=ss_clamp, N_SS=n_ss)
+
+    # Lockout alone, its falling threshold
+    names = {name: name for name in ("vin", "vref", "ibias", "ok")}
+    run_spice(folder, "uvlo", UVLO_DECK.format(header=header, netlist=netlist, vdd=vdd, vref=VREF, ibias=ibias,
+                                               ports=ports(netlist, "ldo_uvlo", {**names, "gnd": "0"}),
+                                               low=min(1.2, vdd - 0.5)))
+    data = read_columns(folder / "uvlo.txt", 2)
+    params["V_UVLO"] = falling_threshold(data[:, 0], data[:, 1])
+
     # Diagnostics for the run's log
     for index, load in enumerate(LOADS):
         a0, tau_o, _, tau_f = amplifier[index]
@@ -612,13 +958,17 @@ def extract(folder, header, netlist, vdd, temp, output_range):
               f"buffer pole {wb / 2 / math.pi / 1e6:6.2f} MHz  gm_p {gm_pass[index] * 1e3:7.2f} mS  "
               f"shift {shift[index]:.4f} V", flush=True)
     print(f"model: lag channel VT {vt_lag:.3f} V  N {n_lag:.3f}  IS {is_lag * 1e9:.3f} nA", flush=True)
+    print(f"model: limit {params['I_LIM'] * 1e3:.2f} mA  ramp {ss_rate * 1e-3:.2f} mV/us to {ss_clamp:.3f} V  "
+          f"handover N {n_ss:.3f}, offset {handover_offset * 1e3:.2f} mV  lockout {params['V_UVLO']:.3f} V  "
+          f"reverse VT {vt_r:.3f} V  N {n_r:.3f}  IS {is_r * 1e3:.3f} mA  R {r_rev:.3f} Ohm", flush=True)
     return params
 
 
 SV_NAMES = ("PHI_T", "BETA_0", "BETA_1", "R_DIV", "DIV_TZ1", "DIV_TP1", "DIV_TZ2", "DIV_TP2",
             "IS_P", "VT_P", "N_P", "LAMBDA_P", "A0", "EA_HEADROOM", "TAU_O", "TAU_C", "TAU_F", "TAU_N", "TAU_G",
             "IS_D", "IB_D", "VT_D", "G_LAG", "VT_LAG", "N_LAG", "IS_F", "IB_F", "VT_F", "CG_EQ",
-            "VEA_FLOOR", "VEA_KNEE", "IP_CLAMP", "K_I", "IQ_BASE", "IQ_OFF", "G_DIS")
+            "VEA_FLOOR", "VEA_KNEE", "IP_CLAMP", "K_I", "IQ_BASE", "IQ_OFF", "G_DIS",
+            "I_LIM", "SS_RATE", "SS_CLAMP", "N_SS", "V_UVLO", "IS_R", "VT_R", "N_R", "R_REV")
 
 
 def write_parameters(folder, params, where):
@@ -644,21 +994,56 @@ def transistor_step(folder, header, netlist, output_range):
     return data[:, 0], data[:, 1]
 
 
-def model_step(folder, output_range, vdd):
-    """The same step on the model, in Icarus; returns (time, VOUT)."""
-    print("model: running the model's load step", flush=True)
-    binary = folder / "tb_step.vvp"
-    settings = dict(RANGE=output_range, VIN=vdd, ESR=STEP_ESR, SETTLE=MODEL_SETTLE, START=STEP_START,
-                    EDGE=STEP_EDGE, BASE=STEP_BASE, SIZE=STEP_SIZE, STOP=STEP_END)
+def transistor_events(folder, header, netlist, output_range):
+    """Enable and short on the transistors; returns (time, VIN current)."""
+    vnom = VREF * (2 + output_range)
+    run_spice(folder, "events", EVENTS_DECK.format(header=header, netlist=netlist, top=TOP, fixture=FIXTURE,
+                                                  range=output_range, esr=EVENT_ESR, edge=EVENT_EDGE,
+                                                  edge_end=EVENT_EDGE + EVENT_RISE, rload=f"{vnom / EVENT_LOAD:.6g}",
+                                                  short_start=SHORT_START, short_full=SHORT_START + SHORT_RAMP,
+                                                  conductance=1 / SHORT_OHM, end=SHORT_END))
+    data = read_columns(folder / "events.txt", 4)
+    return data[:, 0], data[:, 1]
+
+
+def run_model(folder, bench, settings, trace, columns):
+    """Compile a model bench with its settings, run it in Icarus and read its trace."""
+    print(f"model: running the model's {bench.stem}", flush=True)
+    binary = folder / f"{bench.stem}.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(folder),
-                       *(f"-Ptb_step.{name}={value}" for name, value in settings.items()), str(MODEL), str(STEP_BENCH)]
+                       *(f"-P{bench.stem}.{name}={value}" for name, value in settings.items()), str(MODEL), str(bench)]
     for command in (compile_command, ["vvp", "-n", str(binary)]):
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         (folder / "model.log").open("a").write(" ".join(command) + "\n" + done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"error|fatal", done.stdout + done.stderr, re.I):
             raise ExtractionError(f"{command[0]} failed; see {folder / 'model.log'}")
-    data = read_columns(folder / "model_step.txt", 2)
+    return read_columns(folder / trace, columns)
+
+
+def model_step(folder, output_range, vdd):
+    """The same step on the model; returns (time, VOUT)."""
+    settings = dict(RANGE=output_range, VIN=vdd, ESR=STEP_ESR, SETTLE=MODEL_SETTLE, START=STEP_START,
+                    EDGE=STEP_EDGE, BASE=STEP_BASE, SIZE=STEP_SIZE, STOP=STEP_END)
+    data = run_model(folder, STEP_BENCH, settings, "model_step.txt", 2)
     return data[:, 0], data[:, 1]
+
+
+def model_events(folder, output_range, vdd):
+    """The same enable and short on the model; EN switches halfway up the transistors' edge. Returns
+    (time, VIN current)."""
+    settings = dict(RANGE=output_range, VIN=vdd, ESR=EVENT_ESR, RLOAD=VREF * (2 + output_range) / EVENT_LOAD,
+                    EDGE=EVENT_EDGE + EVENT_RISE / 2, SHORT_START=SHORT_START, SHORT_RAMP=SHORT_RAMP,
+                    SHORT_OHM=SHORT_OHM, STOP=SHORT_END)
+    data = run_model(folder, EVENTS_BENCH, settings, "model_events.txt", 3)
+    return data[:, 0], data[:, 2]
+
+
+def event_figures(time, supply):
+    """Inrush (peak supply current from the enable to the short) and short current (mean supply
+    current over the short's last 10 us), both in mA."""
+    inrush = window_peak(time, supply, EVENT_EDGE, SHORT_START)
+    short = window_mean(time, supply, SHORT_END - SHORT_AVERAGE, SHORT_END)
+    return 1e3 * inrush, 1e3 * short
 
 
 def main():
@@ -677,7 +1062,7 @@ def main():
             raise ExtractionError("SIGNOFF_VDD, SIGNOFF_TEMP or SIGNOFF_RANGE is not a number") from None
         if output_range not in (0, 1):
             raise ExtractionError(f"range {output_range} is neither 0 nor 1")
-        for path in (header, netlist, TOP, FIXTURE, MODEL, STEP_BENCH):
+        for path in (header, netlist, TOP, FIXTURE, MODEL, STEP_BENCH, EVENTS_BENCH):
             if not path.is_file():
                 raise ExtractionError(f"{path} does not exist")
         corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -696,6 +1081,14 @@ def main():
         print(f"undershoot_err_pct = {agreement_pct(model_mv, spice_mv):.5g}")
         print(f"sense_ratio = {params['SENSE_RATIO']:.5g}")
         print(f"k_i_ppm = {1e6 * params['K_I']:.5g}")
+
+        # Enable and short on both, as side figures
+        model_inrush, model_short = event_figures(*model_events(folder, output_range, vdd))
+        spice_inrush, spice_short = event_figures(*transistor_events(folder, header, netlist, output_range))
+        print(f"inrush_model_ma = {model_inrush:.5g}")
+        print(f"inrush_transistor_ma = {spice_inrush:.5g}")
+        print(f"short_model_ma = {model_short:.5g}")
+        print(f"short_transistor_ma = {spice_short:.5g}")
     except ExtractionError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

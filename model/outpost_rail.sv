@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 // The defaults are the extraction at tt (3.3 V, 27 C) in the 1.2 V range, from the model bench
-// on the cells of this release; an instance for another corner takes the params.svh that the
-// bench writes into its run folder.
+// on the cells of this release with the core's schematic; an instance for another corner takes
+// the params.svh that the bench writes into its run folder.
 module outpost_rail #(
     // time step of the state update, in ns
     parameter int DT_NS = 1,
@@ -20,38 +20,38 @@ module outpost_rail #(
     parameter real BETA_0 = 0.499994,
     parameter real BETA_1 = 0.333328,
     parameter real R_DIV = 885048,
-    parameter real DIV_TZ1 = 1.59469e-07,
-    parameter real DIV_TP1 = 1.40261e-07,
-    parameter real DIV_TZ2 = 1.50169e-08,
-    parameter real DIV_TP2 = 9.90773e-09,
+    parameter real DIV_TZ1 = 1.59728e-07,
+    parameter real DIV_TP1 = 1.40424e-07,
+    parameter real DIV_TZ2 = 1.50142e-08,
+    parameter real DIV_TP2 = 9.90757e-09,
 
     // pass device, EKV: specific current, threshold, slope factor, output conductance per A
-    parameter real IS_P = 0.000811053,
+    parameter real IS_P = 0.000811054,
     parameter real VT_P = 0.578,
     parameter real N_P = 1.39,
-    parameter real LAMBDA_P = 0.0390954,
+    parameter real LAMBDA_P = 0.0390953,
 
     // error amplifier, normalised to its transconductance: DC gain, output level below VIN at
     // zero input, and the capacitances on ea_out as time constants: its own node, the lag
     // capacitor XCC, and the follower's gate to GATE
-    parameter real A0 = 303.727,
-    parameter real EA_HEADROOM = 0.645806,
-    parameter real TAU_O = 4.06395e-10,
-    parameter real TAU_C = 2.17066e-08,
-    parameter real TAU_F = 9.50809e-10,
+    parameter real A0 = 303.731,
+    parameter real EA_HEADROOM = 0.64579,
+    parameter real TAU_O = 2.52402e-10,
+    parameter real TAU_C = 2.15704e-08,
+    parameter real TAU_F = 1.0171e-09,
 
     // the lag network's node NC, in the same units: its wiring and junctions, and the gate
     // capacitance of the lag channel XMRC, which couples NC to PD while the channel conducts
-    parameter real TAU_N = 3.23249e-10,
-    parameter real TAU_G = 1.99327e-09,
+    parameter real TAU_N = 1.64345e-11,
+    parameter real TAU_G = 2.00065e-09,
 
     // mirror-stage diode (its Vsg against the load, EKV in load-current units), and the lag
     // network's channel XMRC on the same Vsg, EKV: zero-Vds conductance scale over the
     // amplifier's gm, threshold, its own slope factor
     parameter real IS_D = 0.00161197,
     parameter real IB_D = 0.00132824,
-    parameter real VT_D = 0.655703,
-    parameter real G_LAG = 0.00365354,
+    parameter real VT_D = 0.655709,
+    parameter real G_LAG = 0.00365973,
     parameter real VT_LAG = 0.637,
     parameter real N_LAG = 1.55,
 
@@ -59,20 +59,38 @@ module outpost_rail #(
     // pass-gate capacitance over the pull-up ratio
     parameter real IS_F = 0.00370307,
     parameter real IB_F = 0.00154749,
-    parameter real VT_F = 0.596039,
-    parameter real CG_EQ = 4.56582e-09,
+    parameter real VT_F = 0.596043,
+    parameter real CG_EQ = 4.59949e-09,
 
     // amplifier output's floor and the knee over which its output stage compresses onto it;
     // sensed current where the mirror stage clamps it, in load units
     parameter real VEA_FLOOR = 0.226,
     parameter real VEA_KNEE = 0.150647,
-    parameter real IP_CLAMP = 0.0798097,
+    parameter real IP_CLAMP = 0.0798078,
 
     // ground current: base, share of the pass current, with EN low; output discharge
-    parameter real K_I = 0.00358246,
-    parameter real IQ_BASE = 2.02418e-05,
+    parameter real K_I = 0.00384392,
+    parameter real IQ_BASE = 2.1264e-05,
     parameter real IQ_OFF = 1.16528e-06,
-    parameter real G_DIS = 0.000108659
+    parameter real G_DIS = 0.000108659,
+
+    // current limit on the pass current
+    parameter real I_LIM = 0.108021,
+
+    // soft start: ramp rate of SS and its clamp, slope factor of the input pair's handover
+    parameter real SS_RATE = 20339.2,
+    parameter real SS_CLAMP = 1.2633,
+    parameter real N_SS = 1.935,
+
+    // lockout: falling VIN threshold, no hysteresis
+    parameter real V_UVLO = 1.8315,
+
+    // pass device with VOUT above VIN, VOUT its source: EKV channel (specific current, threshold,
+    // slope factor) in series with a resistance that shows at high gate drive
+    parameter real IS_R = 0.00091189,
+    parameter real VT_R = 0.386,
+    parameter real N_R = 0.925,
+    parameter real R_REV = 0.539884
 ) (
     input  real vin,
     input  real vref,
@@ -86,6 +104,7 @@ module outpost_rail #(
 
   localparam real DT = DT_NS * 1e-9;
   localparam real TRIM_STEP = 0.005;
+  localparam real W_SS = N_SS * PHI_T;
 
   // state
   real vc;      // output capacitor
@@ -98,12 +117,15 @@ module outpost_rail #(
   real vg;      // pass gate
   real dvg;     // pass gate's change over the last step
   real ip;      // pass current
+  real ss;      // soft-start node SS
 
+  logic run;       // EN high and VIN above the lockout's threshold
+  logic limiting;  // the pass device would carry more than I_LIM
   logic [5:0] pins_reported;
 
   // step-local values
-  real beta, stage;
-  real vsg, vsd, xf, xr, gm_p, i_sense, vsg_d, dpd, x_vin, x_nc, i_lag, g_nc, q_vin, q_nc, c_gd;
+  real beta, stage, reference, balance;
+  real vsg, vsd, xf, xr, xs, i_channel, gm_p, i_sense, vsg_d, dpd, x_vin, x_nc, i_lag, g_nc, q_vin, q_nc, c_gd;
   real slope, c_nc, r_nc, vea_last, xfol, i_fol, gm_fol, vg_last, i_cap;
 
   function automatic real ekv(input real x);
@@ -135,6 +157,19 @@ module outpost_rail #(
     clamp = x < low ? low : (x > high ? high : x);
   endfunction
 
+  // reference of the input pair with SS beside VREF, -w ln(exp(-SS/w) + exp(-VREF/w))
+  function automatic real handover(input real level, input real target);
+    real lower, gap;
+    lower = level < target ? level : target;
+    gap = level < target ? target - level : level - target;
+    handover = lower - W_SS * $ln(1.0 + $exp(-gap / W_SS));
+  endfunction
+
+  // the SS that gives a reference below VREF
+  function automatic real handover_inverse(input real wanted, input real target);
+    handover_inverse = wanted - W_SS * $ln(1.0 - $exp(-(target - wanted) / W_SS));
+  endfunction
+
   initial begin
     vc = 0.0;
     vout = 0.0;
@@ -148,6 +183,7 @@ module outpost_rail #(
     vg = 0.0;
     dvg = 0.0;
     ip = 0.0;
+    ss = 0.0;
     ivin = 0.0;
   end
 
@@ -157,8 +193,9 @@ module outpost_rail #(
       $error("outpost_rail: EN, RANGE or T3..T0 is unknown (%b %b %b)", en, out_range, trim);
     pins_reported = {en, out_range, trim};
 
-    // disabled: gate, amplifier, NC and PD at VIN, discharge on
-    if (en !== 1'b1) begin
+    // held off by EN or the lockout: gate, amplifier, NC and PD at VIN
+    run = en === 1'b1 && vin > V_UVLO;
+    if (!run) begin
       ua = vin;
       vea = vin;
       nc = vin;
@@ -167,13 +204,24 @@ module outpost_rail #(
       dvg = 0.0;
     end
 
-    // pass device, forward minus reverse EKV
+    // pass device, forward minus reverse EKV; with VOUT above VIN, VOUT is the source and the
+    // channel is in series with R_REV
     vsg = vin - vg;
-    vsd = vin - vout < 0.0 ? 0.0 : vin - vout;
+    vsd = vin - vout;
     xf = (vsg - VT_P) / (N_P * PHI_T);
-    xr = xf - vsd / PHI_T;
-    ip = IS_P * (ekv(xf) - ekv(xr)) * (1.0 + LAMBDA_P * vsd);
-    gm_p = IS_P * $sqrt(ekv(xf)) * sigmoid(xf / 2.0) / (N_P * PHI_T) * (1.0 + LAMBDA_P * vsd);
+    if (vsd >= 0.0) begin
+      xr = xf - vsd / PHI_T;
+      ip = IS_P * (ekv(xf) - ekv(xr)) * (1.0 + LAMBDA_P * vsd);
+    end else begin
+      xs = (vout - vg - VT_R) / (N_R * PHI_T);
+      i_channel = IS_R * (ekv(xs) - ekv(xs + vsd / PHI_T));
+      ip = i_channel * vsd / (R_REV * i_channel - vsd);
+    end
+    gm_p = IS_P * $sqrt(ekv(xf)) * sigmoid(xf / 2.0) / (N_P * PHI_T) * (1.0 + LAMBDA_P * (vsd > 0.0 ? vsd : 0.0));
+
+    // current limit
+    limiting = run && ip > I_LIM;
+    if (limiting) ip = I_LIM;
 
     // divider tap: two lead-lag sections, (1 + s TZ)/(1 + s TP) = TZ/TP + (1 - TZ/TP)/(1 + s TP), implicit
     beta = ratio(out_range, trim);
@@ -182,9 +230,20 @@ module outpost_rail #(
     w2 = (w2 + DT / DIV_TP2 * (1.0 - DIV_TZ2 / DIV_TP2) * stage) / (1.0 + DT / DIV_TP2);
     vfb = beta * (DIV_TZ2 / DIV_TP2 * stage + w2);
 
-    if (en === 1'b1) begin
+    // soft start: SS follows VFB while held off, then ramps to its clamp
+    // While the limit holds, it pulls SS down to where the amplifier balances at its present
+    // output, as Y does through XMSY, so the loop keeps the pass current at the limit and the
+    // output comes back from an overload on the ramp.
+    if (!run) ss = vfb;
+    else if (limiting) begin
+      balance = vfb - (ua - (vin - EA_HEADROOM)) / A0;
+      if (balance < vref && handover_inverse(balance, vref) < ss) ss = handover_inverse(balance, vref);
+    end else ss = ss + DT * SS_RATE < SS_CLAMP ? ss + DT * SS_RATE : SS_CLAMP;
+    reference = handover(ss, vref);
+
+    if (run) begin
       // mirror-stage diode on the clamped sense copy; its node PD is the lag channel's gate
-      i_sense = ip < IP_CLAMP ? ip : IP_CLAMP;
+      i_sense = clamp(ip, 0.0, IP_CLAMP);
       vsg_d = VT_D + 2.0 * N_P * PHI_T * $ln($exp($sqrt((i_sense + IB_D) / IS_D)) - 1.0);
       dpd = vin - vsg_d - vpd;
       vpd = vin - vsg_d;
@@ -210,7 +269,7 @@ module outpost_rail #(
       // (XCC against NC, the follower's gate against GATE's last step), through the slope of the
       // output stage's compression onto its floor near GND
       slope = sigmoid((ua - VEA_FLOOR) / VEA_KNEE);
-      ua = ua + (DT * ((vfb - vref) - (ua - (vin - EA_HEADROOM)) / A0) + TAU_F * dvg + TAU_C * r_nc / c_nc)
+      ua = ua + (DT * ((vfb - reference) - (ua - (vin - EA_HEADROOM)) / A0) + TAU_F * dvg + TAU_C * r_nc / c_nc)
                 / (TAU_O + DT / A0 + slope * (TAU_C + TAU_F - TAU_C * TAU_C / c_nc));
       ua = clamp(ua, VEA_FLOOR - 1.0, vin);
       vea_last = vea;
@@ -228,7 +287,10 @@ module outpost_rail #(
       vg = vg + DT * (i_sense + IB_F - i_fol) / (CG_EQ + DT * (gm_p + gm_fol));
       vg = clamp(vg, 0.0, vin);
       dvg = vg - vg_last;
-      ivin = ip + IQ_BASE + K_I * ip;
+      ivin = ip + IQ_BASE + K_I * (ip > 0.0 ? ip : 0.0);
+    end else if (en === 1'b1) begin
+      // the lockout keeps the bias on
+      ivin = ip + IQ_BASE;
     end else begin
       ivin = ip + IQ_OFF;
     end

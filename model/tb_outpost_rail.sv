@@ -11,7 +11,9 @@ module tb_outpost_rail;
   logic en, out_range;
   logic [3:0] trim;
   int checks, misses;
-  real reference, value, low, high;
+  real reference, value, low, high, expected, peak, took;
+  real rload_ohm;
+  logic nan_reported;
 
   outpost_rail #(.DT_NS(DT_NS)) dut (
       .vin(vin), .vref(vref), .en(en), .out_range(out_range), .trim(trim), .iload(iload),
@@ -36,9 +38,33 @@ module tb_outpost_rail;
     programmed = (sel ? VNOM_1 : VNOM_0) * (1.0 + STEP * ($itor(code) - 8.0));
   endfunction
 
+  // time until VOUT first reaches a level, in us, and its peak over the wait
+  task automatic rise_to(input real level, input real seconds, output real took_us, output real highest);
+    took_us = -1.0;
+    highest = vout;
+    for (int step = 0; step * DT_NS * 1e-9 < seconds; step++) begin
+      #(DT_NS);
+      if (vout > highest) highest = vout;
+      if (took_us < 0.0 && vout >= level) took_us = (step + 1) * DT_NS * 1e-3;
+    end
+  endtask
+
+  // resistive load, when set
+  always #(DT_NS) if (rload_ohm > 0.0) iload = vout / rload_ohm;
+
+  // an output that is not a number counts as a miss, reported once
+  always #(DT_NS)
+    if ((vout != vout || ivin != ivin) && !nan_reported) begin
+      nan_reported = 1'b1;
+      misses++;
+      $display("MISS  VOUT or the VIN current is not a number at %0t", $time);
+    end
+
   initial begin
     checks = 0;
     misses = 0;
+    rload_ohm = 0.0;
+    nan_reported = 1'b0;
     vin = 3.3;
     vref = 0.6;
     en = 1'b0;
@@ -126,6 +152,98 @@ module tb_outpost_rail;
     en = 1'b1;
     settle(300e-6);
     check("EN high again, 10 mA: VOUT (V)", vout, 0.985 * VNOM_1, 1.015 * VNOM_1);
+
+    // soft start from a discharged output: the reference ramps at SS_RATE from VFB, so VOUT reaches
+    // 90 % when SS passes 0.9 VREF, and the output capacitor draws C SS_RATE / beta on the way
+    out_range = 1'b0;
+    iload = 1e-2;
+    en = 1'b0;
+    settle(400e-6);
+    check("soft start: VOUT before EN (V)", vout, 0.0, 0.01);
+    iload = 1e-3;
+    en = 1'b1;
+    peak = 0.0;
+    took = -1.0;
+    value = 0.0;
+    for (int step = 0; step * DT_NS * 1e-9 < 100e-6; step++) begin
+      #(DT_NS);
+      if (ivin > peak) peak = ivin;
+      if (value == 0.0 && vout >= 0.5 * VNOM_0) value = ivin;
+      if (took < 0.0 && vout >= 0.9 * VNOM_0) took = (step + 1) * DT_NS * 1e-3;
+    end
+    expected = 0.9 * vref / dut.SS_RATE * 1e6;
+    check("soft start: EN to 90 % of VOUT (us)", took, 0.8 * expected, 1.25 * expected);
+    expected = dut.C_OUT * dut.SS_RATE / dut.BETA_0 + iload;
+    check("soft start: VIN current at half VOUT (mA)", 1e3 * value, 0.9e3 * expected, 1.1e3 * expected);
+    check("soft start: peak VIN current (mA)", 1e3 * peak, 0.0, 150.0);
+    check("soft start: VOUT 100 us after EN (V)", vout, 0.99 * VNOM_0, 1.01 * VNOM_0);
+
+    // current limit: 90 % of the limit regulates, a larger load holds the pass current at the
+    // limit and the output falls to what the load draws there
+    iload = 0.9 * dut.I_LIM;
+    settle(100e-6);
+    check("limit: VOUT at 90 % of I_LIM (V)", vout, 0.985 * VNOM_0, 1.015 * VNOM_0);
+    iload = 1.5 * dut.I_LIM;
+    settle(10e-6);
+    check("limit: pass current at 1.5 I_LIM (mA)", 1e3 * dut.ip, 0.999e3 * dut.I_LIM, 1e3 * dut.I_LIM);
+    check("limit: VIN current at 1.5 I_LIM (mA)", 1e3 * ivin, 1e3 * dut.I_LIM, 1.01e3 * dut.I_LIM);
+    settle(40e-6);
+    check("limit: VOUT at 1.5 I_LIM (V)", vout, 0.0, 0.01);
+    rload_ohm = 8.0;
+    settle(100e-6);
+    check("limit: VOUT into 8 Ohm over I_LIM x 8 Ohm", vout / (8.0 * dut.I_LIM), 0.98, 1.0);
+
+    // overload released: back on the soft-start ramp, without overshoot
+    rload_ohm = 0.0;
+    iload = 1e-3;
+    rise_to(0.99 * VNOM_0, 100e-6, took, peak);
+    check("limit released: time to 99 % of VOUT (us)", took, 1.0, 30.0);
+    check("limit released: peak VOUT (V)", peak, 0.0, 1.03 * VNOM_0);
+
+    // lockout: a dip to just above the threshold regulates; below it the pass device is off, the
+    // bias stays on and the output is not discharged
+    settle(100e-6);
+    vin = dut.V_UVLO + 0.03;
+    settle(20e-6);
+    check("lockout: VOUT with VIN 30 mV above V_UVLO (V)", vout, 0.985 * VNOM_0, 1.015 * VNOM_0);
+    vin = dut.V_UVLO - 0.03;
+    settle(20e-6);
+    check("lockout: pass current with VIN 30 mV below V_UVLO (uA)", 1e6 * dut.ip, -1.0, 1.0);
+    check("lockout: VIN current, bias on (uA)", 1e6 * ivin, 0.9e6 * dut.IQ_BASE, 1.1e6 * dut.IQ_BASE);
+    check("lockout: VOUT after 20 us (V)", vout, 0.95 * VNOM_0, VNOM_0);
+    vin = 3.3;
+    rise_to(0.99 * VNOM_0, 100e-6, took, peak);
+    check("lockout released: time to 99 % of VOUT (us)", took, 0.1, 20.0);
+    check("lockout released: peak VOUT (V)", peak, 0.0, 1.03 * VNOM_0);
+
+    // reverse current: a dip below the 1.8 V output locks the pass device out, and the output
+    // capacitor drains back into VIN until VOUT is a few tenths above it
+    out_range = 1'b1;
+    iload = 1e-4;
+    settle(300e-6);
+    vin = 1.2;
+    settle(1e-6);
+    check("reverse, locked out: pass current at VOUT - VIN 0.6 V (mA)", 1e3 * dut.ip, -100.0, -1.0);
+    check("reverse, locked out: VIN current (mA)", 1e3 * ivin, -100.0, -1.0);
+    settle(200e-6);
+    check("reverse, locked out: VOUT - VIN after 200 us (V)", vout - vin, 0.2, 0.5);
+    vin = 3.3;
+    settle(300e-6);
+    check("reverse: VOUT regulated again (V)", vout, 0.985 * VNOM_1, 1.015 * VNOM_1);
+
+    // reverse current through an open channel: VIN stepped 10 mV below VOUT while regulating
+    trim = 4'd15;
+    iload = 1e-3;
+    vin = 2.0;
+    settle(300e-6);
+    reference = vout;
+    vin = reference - 0.01;
+    #(DT_NS);
+    check("reverse, running: VIN above V_UVLO (V)", vin - dut.V_UVLO, 0.0, 1.0);
+    check("reverse, running: pass current at VOUT - VIN 10 mV (mA)", 1e3 * dut.ip, -100.0, -0.05);
+    vin = 3.3;
+    trim = 4'd8;
+    settle(300e-6);
 
     $display("%0d checks, %0d misses", checks, misses);
     if (misses != 0) $fatal(1, "model testbench: %0d misses", misses);

@@ -274,3 +274,180 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert extract.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def reverse_sweeps(scale=1.2e-3, threshold=0.40, slope=1.05, resistance=0.6, drive=3.3):
+    """Reverse currents with GATE at VIN and with GATE at GND, VOUT the source."""
+    rise = np.arange(0.0, 1.0001, 0.005)
+    x_off = (rise - threshold) / (slope * PHI_T)
+    off = scale * (extract.ekv(x_off) - extract.ekv(x_off - rise / PHI_T))
+    x_on = (drive + rise - threshold) / (slope * PHI_T)
+    channel = scale * (extract.ekv(x_on) - extract.ekv(x_on - rise / PHI_T))
+    on = np.zeros_like(rise)
+    on[1:] = 1 / (1 / channel[1:] + resistance / rise[1:])
+    return rise, off, on
+
+
+def test_reverse_fit_recovers_channel_and_resistance():
+    scale, threshold, slope, resistance = extract.fit_reverse(*reverse_sweeps(), 3.3, PHI_T)
+    assert scale == pytest.approx(1.2e-3, rel=0.05)
+    assert threshold == pytest.approx(0.40, abs=0.003)
+    assert slope == pytest.approx(1.05, abs=0.01)
+    assert resistance == pytest.approx(0.6, rel=0.02)
+
+
+def test_reverse_fit_refuses_garbled_or_mismatched_sweeps():
+    rise, off, on = reverse_sweeps()
+    garbled = on.copy()
+    garbled[50] = np.nan
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, off, garbled, 3.3, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, off, on[:-1], 3.3, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, np.full_like(off, 1e-9), on, 3.3, PHI_T)
+
+
+def test_reverse_fit_refuses_a_reversed_sign():
+    rise, off, on = reverse_sweeps()
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, off, -on, 3.3, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, -off, on, 3.3, PHI_T)
+
+
+def test_reverse_fit_refuses_a_triode_current_above_the_channel():
+    rise, off, on = reverse_sweeps(resistance=0.6)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_reverse(rise, off, 3 * on, 3.3, PHI_T)
+
+
+def test_limit_is_the_held_current():
+    vout = np.linspace(0.96, 0.12, 29)
+    current = 0.1073 + 0.002 * (0.96 - vout)
+    assert extract.fit_limit(vout, current) == pytest.approx(0.1073 + 0.002 * 0.42, rel=1e-3)
+
+
+def test_limit_refuses_a_current_that_no_limit_holds():
+    vout = np.linspace(0.96, 0.12, 29)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_limit(vout, 0.05 + 0.1 * (0.96 - vout))
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_limit(vout, np.full_like(vout, -0.107))
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_limit(vout, np.full(28, 0.107))
+    garbled = np.full_like(vout, 0.107)
+    garbled[4] = np.nan
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_limit(vout, garbled)
+
+
+def soft_start_record(rate=21e3, clamp=1.263, stop=250e-6):
+    """SS from a small dip at the release, ramping at rate and bending onto its clamp."""
+    time = np.arange(0, stop, 50e-9)
+    ramp = -0.05 + rate * np.maximum(time - 1e-6, 0)
+    level = clamp - 0.03 * np.logaddexp(0, (clamp - ramp) / 0.03)
+    return time, level
+
+
+def test_ramp_rate_and_clamp():
+    rate, clamp = extract.fit_ramp(*soft_start_record(), 0.1, 0.7)
+    assert rate == pytest.approx(21e3, rel=0.01)
+    assert clamp == pytest.approx(1.263, abs=1e-3)
+
+
+def test_ramp_refuses_an_unsettled_or_falling_node():
+    time, level = soft_start_record(rate=4e3)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_ramp(time, level, 0.1, 0.7)
+    time, level = soft_start_record()
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_ramp(time, level[::-1], 0.1, 0.7)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_ramp(time, level[:-1], 0.1, 0.7)
+    level = level.copy()
+    level[100] = np.inf
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_ramp(time, level, 0.1, 0.7)
+
+
+def test_soft_min_follows_the_lower_input():
+    width = 1.6 * PHI_T
+    assert extract.soft_min(0.2, 0.6, width) == pytest.approx(0.2, abs=1e-5)
+    assert extract.soft_min(1.0, 0.6, width) == pytest.approx(0.6, abs=1e-5)
+    assert extract.soft_min(0.6, 0.6, width) == pytest.approx(0.6 - width * math.log(2), rel=1e-9)
+
+
+def test_handover_fit_recovers_the_pairs_slope():
+    ss = np.arange(0.3, 0.9001, 0.005)
+    vfb = extract.soft_min(ss, 0.6, 1.6 * PHI_T) + 0.003
+    slope, offset = extract.fit_handover(ss, vfb, 0.6, PHI_T)
+    assert slope == pytest.approx(1.6, abs=0.01)
+    assert offset == pytest.approx(0.003, abs=1e-4)
+
+
+def test_handover_fit_refuses_a_falling_or_short_sweep():
+    ss = np.arange(0.3, 0.9001, 0.005)
+    vfb = extract.soft_min(ss, 0.6, 1.6 * PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_handover(ss, 1.2 - vfb, 0.6, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_handover(ss[:40], vfb[:40], 0.6, PHI_T)
+    with pytest.raises(extract.ExtractionError):
+        extract.fit_handover(ss, vfb[:-1], 0.6, PHI_T)
+
+
+def test_lockout_threshold_on_the_way_down():
+    vin = np.arange(3.3, 1.2, -0.001)
+    ok = np.where(vin > 1.8234, vin, 0.0)
+    assert extract.falling_threshold(vin, ok) == pytest.approx(1.8234, abs=1e-3)
+
+
+def test_lockout_threshold_refuses_a_held_or_untripped_sweep():
+    vin = np.arange(3.3, 1.2, -0.001)
+    with pytest.raises(extract.ExtractionError):
+        extract.falling_threshold(vin, np.zeros_like(vin))
+    with pytest.raises(extract.ExtractionError):
+        extract.falling_threshold(vin, vin.copy())
+    with pytest.raises(extract.ExtractionError):
+        extract.falling_threshold(vin[::-1], np.where(vin[::-1] > 1.82, vin[::-1], 0.0))
+    with pytest.raises(extract.ExtractionError):
+        extract.falling_threshold(vin, np.where(vin > 1.82, np.nan, 0.0))
+
+
+def test_window_peak_and_mean():
+    time = np.linspace(0, 150e-6, 3001)
+    supply = np.where(time < 120e-6, 0.09 * np.exp(-((time - 40e-6) / 10e-6) ** 2), 0.11)
+    assert extract.window_peak(time, supply, 5e-6, 120e-6) == pytest.approx(0.09, rel=1e-3)
+    assert extract.window_mean(time, supply, 140e-6, 150e-6) == pytest.approx(0.11, rel=1e-9)
+    ramp = time * 1e3
+    assert extract.window_mean(time, ramp, 140e-6, 150e-6) == pytest.approx(0.145, rel=1e-9)
+
+
+def test_window_refuses_a_record_that_misses_it():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(extract.ExtractionError):
+        extract.window_mean(time, np.ones_like(time), 140e-6, 150e-6)
+    with pytest.raises(extract.ExtractionError):
+        extract.window_peak(time, np.ones(100), 5e-6, 50e-6)
+
+
+def test_core_nodes_follow_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt ldo_mirror VIN GND\n.ends\n.subckt ldo_softstart VIN\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt ldo_core VIN GND\nxmir_nc xmir_pd\n.ends\n")
+    assert extract.core_nodes(schematic)["nc"] == "xdut.xcore.xmir.nc"
+    assert extract.core_nodes(flat)["pd"] == "xdut.xcore.xmir_pd"
+    assert extract.child(schematic, "ldo_softstart") == ""
+    assert "cells/ldo_softstart.spice" in extract.child(flat, "ldo_softstart")
+
+
+def test_ports_follow_the_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ldo_uvlo VIN GND VREF\n+ IBIAS OK\n.ends\n")
+    nodes = {"vin": "vin", "gnd": "0", "vref": "vref", "ibias": "ibias", "ok": "ok"}
+    assert extract.ports(netlist, "ldo_uvlo", nodes) == "vin 0 vref ibias ok"
+    del nodes["ok"]
+    with pytest.raises(extract.ExtractionError):
+        extract.ports(netlist, "ldo_uvlo", nodes)
