@@ -12,7 +12,10 @@ was reviewed by hand from the specification, that plan and the README before
 it was built (G rows). That revision was then reviewed on its runs (H rows),
 and the quiet supply for the mux's switch gates, doc/quiet_gate_supply.rst,
 was reviewed by hand from the specification, its plan and the README before
-it was built (Q rows). H1 and H3 figures are from `signoff sim` runs of the
+it was built (Q rows). The protection plan, doc/protection.rst, was reviewed by
+one helper by hand from the specification, that plan and the README before it
+was built (K rows); its report reached the project only up to its fifth
+finding, and the rest of it was lost. H1 and H3 figures are from `signoff sim` runs of the
 line and nc_junction benches on the final mux (the commit that adds the
 clamps) and, for the mux of 3dd3b32, on the same benches with that commit's
 cells. The table keeps each finding that held, what was done
@@ -179,18 +182,18 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - F3
      - No current limit or soft start: 903 mA into 0.1 Ohm at ff_cold, 3.6 V; 1031 mA at enable.
      - serious
-     - Open. It is the next step of the work (protection), on this core.
-     - datasheet, absolute maximum ratings (curves run)
+     - Current limit (ldo_limit: a 1/5000 sense device with its drain held at VOUT, an integrator on Y that pushes ea_out up) and soft start (a third input device on a 1.5 pF ramp), doc/protection.rst. CI run of aa4b727: short current 107.1 to 118.1 mA at 3.6 V, inrush 37.5 to 139.7 mA at 3.6 V.
+     - project rows short_current, short_power, limit_onset, limit_onset_mismatch, overload_ripple, short_recovery, short_recovery_overshoot, inrush; datasheet
    * - F4
      - Brown-out to 1.2 V in the 1.8 V range drives 96.7 mA back into VIN, and the model clamps the reverse path.
      - serious
-     - Open, with the lockout of the protection step; reverse blocking later.
-     - none yet
+     - Undervoltage lockout (ldo_uvlo, falling 1.815 to 1.831 V) holds GATE and ea_out at VIN and resets the soft start; reverse blocking is still later work. CI run of aa4b727: reverse current during the dip 62 to 127 mA in the 1.8 V range over the five corners (printed by signoff sim runs of the brownout bench on the schematic core before the CI run; 83 to 127 mA at ss_hot, ff_hot and ff_cold in the CI run). The model's pass device now conducts with Vsd below 0.
+     - project rows uvlo_falling, uvlo_rising, brownout_settling, brownout_overshoot; brownout bench prints reverse_ma and dip_drop_mv; the model's reverse law (model/tb_outpost_rail.sv)
    * - F5
      - A 10 us supply ramp with EN tied to VIN stops ngspice near VIN = 0.6 V at tt and ff_cold.
      - major
-     - Open, with the soft start and lockout of the protection step.
-     - none yet
+     - Found to be the simulator: with the lockout and soft start the 10 us ramp stopped at a 50 ns step where the lockout releases or the mux's inverters switch at low VIN, and completes at a 10 ns step (doc/design_failures.rst). CI run of aa4b727: every ramp run completes, overshoot at most 0.06 %, supply current at most 144.7 mA.
+     - project rows ramp_overshoot and ramp_inrush, 10 and 100 us ramps; make protection-corners at all five corners
    * - F6
      - Output noise 104.5 and 154 uVrms (10 Hz to 100 kHz, tt, 1 mA), from the load mirror's flicker noise; no row.
      - minor
@@ -199,8 +202,8 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - F7
      - A floating EN, RANGE or T pin has no default.
      - minor
-     - Open, with the protection step (EN default off).
-     - none yet
+     - EN has a 0.5u/20u keeper on ENB1 and a 0.5u/20u leak on NCAS, so a floating EN reads low; RANGE and T3..T0 have no default.
+     - shutdown row with EN open; project row en_release (printed)
    * - F8
      - The datasheet claims loads below 0.1 mA, does not say how RANGE is changed, and omits the discharge device's current from an output that another supply holds.
      - minor
@@ -209,13 +212,13 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - P1
      - A soft start that stops abruptly at VREF leaves an overshoot that only the load discharges.
      - serious
-     - Open, for the soft start of the protection step. The smaller XCC of this revision shortens the return (F1).
-     - none yet
+     - The reference follows the soft minimum of SS and VREF, which hands over within about 100 mV of SS, so the charging current tapers over 4 to 5 us. CI run of aa4b727: start-up overshoot at most 0.07 %, start-up end within 0.0004 %.
+     - startup, startup_fast, startup_overshoot, startup_end (0.1 and 50 mA, every corner)
    * - P2
      - A VREF-referenced lockout trips on the gate_low bench; a Vth-referenced one moves above the dropout point at ss_cold.
      - serious
-     - Open, for the lockout of the protection step.
-     - none yet
+     - The lockout compares an rhigh divider of VIN with VREF, and the gate_low bench now drives the loop to its limit from the feedback side (the amplifier's input held at 0.3 V), at ss_cold, 2.6 V, 50 mA.
+     - dropout bench (gate_low), rows uvlo_falling and uvlo_rising
    * - P3
      - A gate and well at max(VIN, VOUT) is defeated by the PMOS devices on GATE.
      - serious
@@ -224,12 +227,12 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - P4
      - A ramp from 0 after EN pulls a charged output down, and a slow supply ramp spends the ramp before the lockout releases.
      - serious
-     - Open, for the soft start of the protection step.
-     - none yet
+     - SS follows VFB through XMSR while RUN is low, so a re-enable and a return from the lockout start from the output. The lockout releases at its falling threshold (no hysteresis), so a slow ramp has the whole soft start after it. CI run of aa4b727: re-enable settles in at most 14.6 us, but falls 2.59 to 4.79 % further against 1 % (signoff/pending, three attempts in doc/protection.rst).
+     - project rows reenable_drop (open) and reenable_settling, ramp_overshoot, ramp_inrush
    * - P5
      - The first release's CPU time holds only on a fast machine, and new rows add 80 to 110 CPU-minutes.
      - serious
-     - The new rows of this revision are short runs (wake_sleep 30 runs, loop with NC held 20, noise 2, iq 8 more); their CPU time is in the README.
+     - Short protection benches run at every corner; the supply ramps, the lockout's slow sweep and the brown-out run in CI at their binding corners, found by make protection-corners (doc/protection_corners.txt). CI time in the README.
      - measured wall time and CPU minutes of .ci/run in README.md
    * - P6
      - Folding sinks that follow a load-tracking tail add an offset that grows with the load.
@@ -244,13 +247,13 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - P8
      - In a hard short the sense drain cannot follow VOUT, and the soft-start peak falls inside the limit window.
      - minor
-     - Open, for the current limit of the protection step.
-     - none yet
+     - The limit's sense drain follows VOUT through XMCG and XMCD from dropout up; in a hard short it rests at XMCG's Vsg with both devices saturated. CI run of aa4b727: onset 103.8 to 110.2 mA over the corners, 102.4 to 113.4 mA over 12 samples at tt; the soft start draws up to 37.5 to 139.7 mA, inside the limit window only where the limit then slows the ramp.
+     - limit_onset, limit_onset_mismatch, inrush, dropout and gate_low
    * - P9
      - A limit on GATE must out-pull the follower; one on ea_out acts through the lag network's slow node.
      - minor
-     - Open, for the current limit of the protection step.
-     - none yet
+     - The limit pushes ea_out up through the follower XMCL, integrating on Y, so it never fights the gate follower; its loop (Y, 0.9 pF) crossed at 737 kHz with 76 deg in a loop-gain run at tt with an ideal 1 pF (doc/protection.rst).
+     - overload_ripple (10 Ohm, last 20 us), short_current settles without ripple
    * - P10
      - A cross-coupled well selector floats the well near the dropout point.
      - minor
@@ -326,3 +329,28 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
      - minor
      - The area is given in doc/quiet_gate_supply.rst. The mux is not drawn yet, and its layout will give the figure.
      - none yet; the mux layout to come
+   * - K1
+     - Inrush at enable: the soft start begins behind the output while ea_out slews from VIN, and the catch-up current is not in the budget (estimated 50 to 600 mA on top of the ramp).
+     - serious
+     - Not changed: the limit clips the catch-up. CI run of aa4b727: inrush 37.5 to 139.7 mA at 3.6 V over the corners, supply-ramp current at most 144.7 mA.
+     - inrush, ramp_inrush
+   * - K2
+     - Re-enable after 2 us at 50 mA falls 4 to 8 %: SS reset to VFB starts the reference below VFB, the lockout rebuilds its output, and the bias restarts from IBIAS.
+     - serious
+     - The lockout keeps its state through EN low (its output node holds), and SS resets through a small switch. The bias restart is left: 2.59 to 4.79 % against 1 %, open in signoff/pending. A 5 us deglitch on EN's falling edge, which the review proposed, was not built: it would hide the case rather than mend it.
+     - reenable_drop (open), reenable_settling
+   * - K3
+     - The lockout may not trip in a 2 us brown-out (the tap lags behind a 2.4 MOhm Thevenin resistance), and a comparator without tail current has no defined output.
+     - serious
+     - The comparator's reference is filtered, the divider is not compensated; the brown-out trips it at every corner in the runs. The output default is a good supply below about 1.5 V (a default towards the lockout stopped every operating point at ss_cold, doc/design_failures.rst). CI run of aa4b727: back within 1 % after the dip in at most 11.5 us.
+     - brownout_settling, brownout_overshoot, uvlo_falling
+   * - K4
+     - Short current at the high corner: channel-length modulation of the sense device (Vsd 2.5 V against 3.6 V) reads 5 to 11 % low, so a 140 mA corner reaches 147 to 155 mA.
+     - major
+     - The limit is centred near 107 mA. CI run of aa4b727: 107.1 to 118.1 mA in a 0.1 Ohm short.
+     - short_current
+   * - K5
+     - Leaving the limit at light load: the limit holds ea_out, so at VFB = VREF the pass device still carries about 100 mA; 11 to 17 mV of overshoot that only the load removes.
+     - major
+     - Found in a run (1.6 to 2.2 % at 0.1 mA). XMSY pulls SS to VFB while the limit acts, so the output returns on the soft-start ramp. CI run of aa4b727: back within 1 % in at most 42.7 us, overshoot at most 0.08 %.
+     - short_recovery, short_recovery_overshoot

@@ -36,6 +36,16 @@ edge does not reach the feedback node through the gates of the switches
 (doc/quiet_gate_supply.rst). With EN low every bias is off, GATE and ea_out
 sit at VIN, and an NMOS discharge device holds VOUT at GND.
 
+The macro protects itself and its load (doc/protection.rst). A second sense
+device of Io/5000, whose drain is held at VOUT so that it reads right in
+dropout, feeds an integrating current limit of about 107 mA that pushes
+ea_out up, and that also pulls the soft-start node down so that the output
+returns on the ramp after an overload. The soft start is a third input
+device beside the reference device, on a 1.5 pF ramp of about 20 mV/us
+that starts from the feedback tap. An undervoltage lockout (ldo_uvlo) trips
+near 1.82 V and holds the pass device off without discharging the output.
+A floating EN reads low.
+
 The datasheet for chip teams that integrate the macro is
 [`doc/datasheet.rst`](doc/datasheet.rst), with its curves in `doc/curves/`.
 A real-number SystemVerilog model, `model/outpost_rail.sv`, stands in for the
@@ -44,12 +54,12 @@ same corner, and it is compared with the transistors on the load step. Each
 die is trimmed once at 27 C and 3.3 V as
 [`doc/production_trim.rst`](doc/production_trim.rst) describes.
 
-Every device is sg13_hv, rppd or cap_cmim. The circuit is hand-written SPICE
+Every device is sg13_hv, rppd, rhigh (the lockout's divider only) or cap_cmim. The circuit is hand-written SPICE
 in `cells/`; only the divider and the mux are typed out by
-`cells/gen_feedback.py`. The core (ldo_core: error amplifier, mirror stage and
-buffer) is drawn by `layout/ldo_core.py` from the kit's PCells, and every
-bench simulates its extracted netlist; the pass device, divider and mux are
-simulated from their schematics.
+`cells/gen_feedback.py`. The core (ldo_core: error amplifier, soft start,
+current limit, mirror stage and buffer) is drawn by `layout/ldo_core.py` from
+the kit's PCells, and every bench simulates its extracted netlist; the pass
+device, divider, mux and lockout are simulated from their schematics.
 
 ## Block diagram
 
@@ -176,6 +186,7 @@ On a fresh machine:
 | `make layout-png` | redraws `layout/ldo_core.png` |
 | `make mismatch-corners` | the phase margin over 12 mismatch samples at ss_cold and ff_cold, outside CI (figures in `doc/crossings.rst`) |
 | `make crossings` | the block benches at the crossing corners, outside CI (figures in `doc/crossings.rst`) |
+| `make protection-corners` | the supply ramps, the lockout's slow sweep and the brown-out at all five corners, outside CI; writes `doc/protection_corners.txt`, from which the CI corners of those rows are chosen |
 | `make events` | NC above VIN on an enable fall and a supply fall (schematic core, for the junction currents), supply ramps from 0 V and brown-outs at the five corners, outside CI (figures in `doc/quiet_gate_supply.rst` and `doc/design_review.rst`) |
 | `make model` | lints `model/outpost_rail.sv` with Verilator and runs its self-checking testbench in Icarus; part of `make ci` |
 | `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`, the core extracted except for the branch-current split, which reads the schematic's devices) and the model bench at tt, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (7 min 1 s on 3 cores for the circuit of c592bbd) |
@@ -211,11 +222,14 @@ nothing.
 | cell | ports |
 |---|---|
 | outpost_rail | VIN GND VOUT VREF IBIAS EN RANGE T3 T2 T1 T0 |
-| ldo_core | VIN GND VREF VFB IBIAS EN GATE SENSE OFF |
-| ldo_ea | VIN GND INN INP OUT IBIAS EN IBUF ENR ENB |
+| ldo_core | VIN GND VREF VFB IBIAS EN GATE SENSE OFF VOUT LSENSE UVOK |
+| ldo_ea | VIN GND INN INP OUT IBIAS EN IBUF ENR ENB SS UVOK RUN RUNB PBIAS |
+| ldo_softstart | VIN GND VFB PBIAS RUNB SS |
+| ldo_limit | VIN GND VOUT LSENSE IBIAS OUT SS VFB |
 | ldo_mirror | VIN GND SENSE IBUF GATE COMP ENR |
 | ldo_buffer | VIN GND IN GATE EN |
-| ldo_pass | VIN GND GATE VOUT SENSE OFF |
+| ldo_pass | VIN GND GATE VOUT SENSE OFF LSENSE |
+| ldo_uvlo | VIN GND VREF IBIAS OK |
 | ldo_divider | VOUT GND VFB_C A0..A15 B0..B15 |
 | ldo_mux | VIN GND VFB RANGE T3 T2 T1 T0 A0..A15 B0..B15 |
 
@@ -231,9 +245,12 @@ A pin between the rails draws a crowbar current of about 0.1 uA in its
 first inverter (0.7 uA for all six at tt in the same CI run). EN low turns every bias off, holds
 GATE and ea_out at VIN and pulls VOUT to GND through XMDIS.
 
-ldo_ea's ENR and ENB are its regenerated enable and its complement; ENR
-drives the buffer's off-switch and the lag network's, and ENB leaves ldo_core
-as OFF for the discharge device in ldo_pass. IBUF flows from the amplifier
+ldo_ea's ENR and ENB are its regenerated enable and its complement, and RUN
+is ENR and UVOK (the lockout's output). RUN drives the buffer's off-switch,
+the lag network's and ea_out's, RUNB the soft-start reset, and ENB leaves
+ldo_core as OFF for the discharge device in ldo_pass. ldo_mirror's and
+ldo_buffer's enable ports carry RUN. LSENSE is the limit's sense drain in
+ldo_pass, and VOUT enters the core for the limit's drain follower. IBUF flows from the amplifier
 into the mirror stage, where it also biases the clamp of the sensed current.
 COMP is ea_out, where the mirror stage's lag network hangs. The top file also
 holds `outpost_rail_loop`, the same regulator with the feedback node brought
@@ -244,15 +261,23 @@ joins the two ends.
 
 ![ldo_core layout, generated by layout/ldo_core.py](layout/ldo_core.png)
 
-The core measures 85.95 x 126.10 um (10,838 um2) and holds 697 fF of
-extracted wiring, 25 fF of it on ea_out and 21 fF on NC (`signoff extract` of
-commit c592bbd). Six rows of PCells sit above the 0.94 pF capacitor, each with a
-substrate or well tie strip along its length, and every gate and diffusion
-runs on Metal2 tracks to a column of Metal3 buses on the right. The input pair
-is common-centroid with dummies, and the folding sinks, load mirror, sense
-mirror with its degeneration, and pull-up mirror are interdigitated with
-dummies. The planted fault `tests/faults/core_pair_crossed.patch` crosses the
-input pair's drains in the script, and LVS catches it.
+The core measures 140.27 x 177.90 um (24,954 um2, printed by the script and
+by the row core_area), 2.3 times the 10,838 um2 of the core without
+protection. Eight rows of PCells sit above two capacitors, the 0.94 pF lag
+capacitor XCC and the 1.5 pF ramp capacitor XCSS, each row with a substrate
+or well tie strip along its length, and every gate and diffusion runs on
+Metal2 tracks to a column of Metal3 buses on the right. The input pair is
+common-centroid with dummies, with the soft-start device beside it in the
+same well; the folding sinks, load mirror, sense mirror with its
+degeneration, pull-up mirror and the limit's turn-round pair are
+interdigitated or side by side between dummies, and the limit's divide-by-10
+unit sits in the middle of its ten between end dummies. The limit's divider
+row (13 fingers of 8 um) sets the core's width. The extracted wiring is
+1608 fF, 26.7 fF of it on ea_out, 22.4 fF on NC, 45.5 fF on VFB, 86.4 fF on
+SS and 104.6 fF on the limit's integrating node Y (`signoff extract` of
+commit aa4b727). The planted fault
+`tests/faults/core_pair_crossed.patch` crosses the input pair's drains in the
+script, and LVS catches it.
 
 ## Layout of the repository
 
