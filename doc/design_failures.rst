@@ -615,3 +615,32 @@ most in the last steps were the mux's.
 
 Fix: the supply-ramp bench limits the step to 10 ns; both runs then complete,
 and so does every other corner. The circuit was not changed for it.
+
+Operating points failed at ff_cold and in a few mismatch samples
+----------------------------------------------------------------
+
+Cause: after the protection blocks went in, the CI run of aa4b727 had no value
+for the load step, PSRR, ground current and model bench at ff_cold in the 1.8 V
+range, for one phase-margin sample at tt and for two trim samples at ss_cold.
+In each, Newton failed at full supply within its default 100 iterations, gmin
+stepping failed, and source stepping stalled near VIN = 0.33 V, where the
+mirror stage's and the limit's sense nodes kept moving. The cause in the
+circuit was not found.
+
+Fix: the configuration gives Newton 500 DC iterations and 200 per sweep point
+(itl1, itl2). Single runs of the failing ff_cold cases and of the tt sample
+then converged. The trim bench's sweep still lost ss_cold sample 4 of a
+10-sample run, where a step of six codes in the 1.8 V range falls back to gmin
+and source stepping; that row is open in signoff/pending.
+
+The limit's onset sweep stopped in mismatch samples
+---------------------------------------------------
+
+Cause: a DC sweep of the load from 50 to 250 mA stopped at the onset in 1 of
+12 samples at tt and ss_cold, because the limit's integrator turns the output
+over within a fraction of a milliamp.
+
+Fix: the limit bench ramps the load from 50 to 200 mA over 1 ms and reads the
+current the regulator delivers (sink, load resistor and output capacitor
+together), so the ramp rate does not enter; the onset matches the DC sweep's
+to 0.7 mA where both ran (tt and ss_cold, schematic).

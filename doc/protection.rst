@@ -214,6 +214,80 @@ sweep and the brown-out run in CI at the corners where they bind, which
 `make protection-corners` finds by running them at all five corners; its
 output is kept in doc/protection_corners.txt.
 
+Measured
+--------
+
+Figures of the CI run of aa4b727 (a clean clone, `.ci/run`; core extracted,
+ldo_pass, ldo_divider, ldo_mux and ldo_uvlo from their schematics), over the
+corners each row runs at:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - every corner of the row
+     - limit
+   * - short_current (3.6 V)
+     - 116.9 mA
+     - 107.1 to 118.1 mA
+     - at most 150 mA
+   * - short_power (printed)
+     - 419.6 mW
+     - 384.4 to 423.8 mW
+     -
+   * - short_recovery, short_recovery_overshoot
+     - 34.3 us, 0.06 %
+     - 28.2 to 42.7 us, at most 0.08 %
+     - 50 us, 3 %
+   * - limit_onset
+     - 107.8 to 108.1 mA
+     - 103.8 to 110.2 mA
+     - at least 60 mA
+   * - limit_onset_mismatch (12 samples, tt)
+     - 102.4 to 113.4 mA
+     -
+     - at least 60 mA
+   * - overload_ripple
+     - under 1e-5 %
+     - under 1e-5 %
+     - under 1 %
+   * - inrush (3.6 V)
+     - 42.0 to 96.5 mA
+     - 37.5 to 139.7 mA (ss_cold, 1.8 V range, 50 mA)
+     - at most 150 mA
+   * - reenable_drop
+     - 3.03 to 3.59 %
+     - 2.59 to 4.79 %
+     - at most 1 % (open)
+   * - reenable_settling
+     - 8.2 to 8.4 us
+     - 5.4 to 14.6 us
+     - 50 us
+   * - ramp_overshoot, ramp_inrush (tt, ss_cold)
+     - at most 0.05 %, 47.5 to 128.5 mA
+     - at most 0.06 %, at most 144.7 mA (ss_cold, 10 us, 1.8 V, 50 mA)
+     - 3 %, 150 mA
+   * - uvlo_falling (ff_cold, ss_hot), uvlo_rising (ss_cold)
+     -
+     - 1.815 to 1.831 V, 1.850 V
+     - 1.7 to 1.95 V, below 2.5 V
+   * - brownout_settling, brownout_overshoot (ff_hot, ss_hot, ff_cold)
+     -
+     - at most 11.5 us, at most 0.30 %
+     - 50 us, 3 %
+   * - en_release (printed)
+     - 8.5 us
+     - 7.5 to 9.0 us
+     -
+
+The start-up rows of the specification moved with the soft start: 29.6 to
+48.7 us to within 1 % (35.6 to 35.8 us at tt), overshoot at most 0.07 %, against
+4.6 to 13.2 us and 1.52 % without it. The ground current at 0.1 mA is 21.53
+and 22.25 uA at tt (ground_current, 1.2 and 1.8 V range) against 21.2 uA
+before, and K_I is 3844 to 3894 ppm (ground_slope) with the limit's sense
+device.
+
 Re-enable
 ---------
 
@@ -237,5 +311,7 @@ schematic). Three attempts are recorded:
    no operating point converged at ss_cold, so it was reverted.
 
 The circuit kept is attempt 1's switch with the smaller bias loads of attempt
-2. Keeping the bias alive while EN is low, which would remove most of the
-0.6 us, was not tried; it adds about 1.5 uA of shutdown current.
+2: 2.59 to 4.79 % over the corners, 3.03 to 3.59 % at tt, back within 1 % in
+5.4 to 14.6 us (CI run of aa4b727, core extracted). Keeping the bias alive
+while EN is low, which would remove most of the 0.6 us, was not tried; it
+adds about 1.5 uA of shutdown current. The row stays open in signoff/pending.
