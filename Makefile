@@ -120,6 +120,8 @@ curves: venv build/gds/ldo_core.gds
 	$(CURVE_SIM) curve_ground_split --schematic --corner tt --at range=0,1 --out build/curves/curve_ground_split
 	$(CURVE_SIM) curve_discharge --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at range=0,1 --out build/curves/curve_discharge
 	$(CURVE_SIM) curve_range --corner tt --at range=0 --at iload=1e-4,1e-3,5e-2 --out build/curves/curve_range
+	$(CURVE_SIM) curve_short_recovery --corner tt --at vdd=3.6 --at range=0,1 --at iload=1e-4 --at esr=0.01 --out build/curves/curve_short_recovery
+	$(CURVE_SIM) curve_brownout --corner tt --at range=0,1 --at iload=1e-4 --at esr=0.01 --out build/curves/curve_brownout
 	signoff sim $(CONFIG) model --corner tt --out build/curves/model
 	$(PYTHON) doc/curves/plot_curves.py
 

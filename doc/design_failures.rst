@@ -580,19 +580,23 @@ devices: 60.7 uA of ground current at 0.1 mA instead of 22 uA (tt).
 Fix: an NMOS with a current-source load from the comparator's own bias
 (0.1 uA) turns the output round at full swing before the inverter.
 
-Resetting the soft start abruptly stopped the simulator
--------------------------------------------------------
+Resetting the soft start stopped the simulator at the lockout's trip
+--------------------------------------------------------------------
 
-Cause: the reset switch XMSR was 1u/1u. When RUN fell on the lockout's trip it
-emptied the ramp capacitor, clamped near 1.26 V, into VFB within nanoseconds,
-and the slow supply sweep of the lockout bench (1.8 V range, tt) stopped with
-"timestep too small" at the trip.
+Cause: with a 1u/1u reset switch XMSR the slow supply sweep of the lockout
+bench (1.8 V range, tt) stopped with "timestep too small" at the trip, which
+ngspice blamed on VREF. A 1u/20u switch let that run through but put 75 mV of
+channel charge back onto SS as it opened (a re-enable fell 7.8 % at ff_hot),
+half-size dummies on RUN took it back, and the dummy on VFB then kicked VFB at
+every return from the lockout, so the 1.2 V range came back from a brown-out
+1.6 to 2 % high and stayed there at 0.1 mA.
 
-Fix: XMSR is 1u/20u (about 140 kOhm on), so SS follows VFB within about
-0.2 us. Its larger gate then put 75 mV of channel charge back onto SS and VFB
-as it opened, and a re-enable started the ramp that far below the output
-(7.8 % drop at ff_hot). Half-size dummies on RUN (XMSD1, XMSD2) take that
-charge back.
+Fix: the stops came from VREF, which the amplifier's input pair kicks by tens
+of mV whenever RUN switches, fast enough to flip the lockout's comparator
+back. The comparator now takes VREF through about 1 MOhm and 0.46 pF (XRF,
+XCF), and VREF carries a 0.46 pF MOS capacitor in the core (XCREF). XMSR is
+back at 1u/1u without dummies, and the lockout, brown-out and supply-ramp
+benches limit their step to 20 or 10 ns, with which every run completes.
 
 A narrower soft-start device broke the operating point at ss_cold
 -----------------------------------------------------------------

@@ -39,7 +39,8 @@ discharge the output. EN low does everything it did before.
 A floating EN reads low. A 0.5u/20u keeper (gate ENB1) holds a low pin low,
 and a 0.5u/20u leak with its gate on NCAS pulls a released high pin below the
 first inverter's threshold while the macro is enabled, after which the keeper
-takes over. The leak draws about 0.1 to 0.2 uA from whatever drives EN high;
+takes over. The leak draws about 0.3 uA at tt and 3.6 V (curves run of the
+datasheet) from whatever drives EN high;
 the row en_release prints how long a released pin with 1 pF takes to fall
 below 0.3 x VIN.
 
@@ -210,9 +211,13 @@ Project rows in signoff/outpost_rail.toml, none of them locked:
      - 50 mV
 
 The short benches run at every corner. The supply ramps, the lockout's slow
-sweep and the brown-out run in CI at the corners where they bind, which
-`make protection-corners` finds by running them at all five corners; its
-output is kept in doc/protection_corners.txt.
+sweep and the brown-out run in CI at the corners where they bind. Those
+corners were chosen from `signoff sim` runs of the three benches at all five
+corners on the schematic core during the design (the figures of the
+Undervoltage lockout and Re-enable sections come from the same kind of run).
+`make protection-corners` repeats that sweep on the extracted core and writes
+doc/protection_corners.txt; it was started for this revision and stopped
+unfinished to leave the machine to CI, so that file does not exist yet.
 
 Measured
 --------
