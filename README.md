@@ -87,61 +87,75 @@ device, divider, mux and lockout are simulated from their schematics.
 
 ## Results
 
-The figures below come from the CI run of commit 9257978 (`.ci/run` on a
-clean clone, 2026-12-25), whose `signoff run signoff/outpost_rail.toml` ended
-with SIGNOFF PASS. Every figure of a row that the signoff run of c592bbd also
-had is equal to it as printed here, except psrr (65.2 and 61.9 dB then) and
-startup_overshoot (1.55 % then), which the mux's quiet gate supply moved. The
-core
-is the extracted layout (C only) and the pass device, divider and mux are
-schematics; signoff labels such mixed runs "on the schematic". The
-model_agreement row compares the real-number model, with its parameters from
-the model bench's block runs at the same corner, against the transistors. The
-datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives minimum, typical
-and maximum for each figure and the curves. The tt column is the worst value
-at the typical corner, the next column the worst over the five corners (tt,
-ss_cold, ss_hot, ff_cold, ff_hot), and the trim rows hold 12 mismatch samples
-at each corner.
+The figures below come from the CI run of commit aa4b727 (`.ci/run` on a
+clean clone, 2026-12-26), whose `signoff run signoff/outpost_rail.toml` ended
+with `SIGNOFF FAIL outpost_rail (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The core is the extracted layout (C only) and the pass
+device, divider, mux and lockout are schematics; signoff labels such mixed runs
+"on the schematic". The model_agreement row compares the real-number model,
+with its parameters from the model bench's block runs at the same corner,
+against the transistors. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst),
+gives minimum, typical and maximum for each figure and the curves. The tt
+column is the worst value at the typical corner, the next column the worst over
+the corners the row runs at (the five corners tt, ss_cold, ss_hot, ff_cold,
+ff_hot unless the row names fewer), and the trim rows hold 12 mismatch samples
+at each corner. Rows in signoff/pending are open: the table says so.
 
-| row | limit | tt | worst, every corner | status |
+| row | limit | tt | worst, every corner of the row | status |
 |---|---|---|---|---|
-| function_tt, output error at code 8 | at most 1.5 % | 0.73 % | 0.73 % (tt only) | met |
-| function, output error at code 8 | at most 3 % | 0.73 % | 0.90 % (ss_hot) | met |
-| trim_error, error after trim | at most 1.5 % | 0.59 % | 0.76 % (ss_hot) | met |
-| untrimmed_error, error before trim | printed | 2.00 % | 2.25 % (ss_hot) | printed |
-| phase_margin | at least 45 deg | 67.0 deg | 63.7 deg (ff_cold, 50 mA) | met |
-| undershoot, 1 to 50 mA in 200 ns | at most 120 mV | 15.3 mV | 21.1 mV (ss_hot) | met |
-| settling after the step, to 1 % | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
-| dropout at 50 mA, 1.8 V | at most 800 mV | 438 mV | 594 mV (ss_cold) | met |
-| gate_low at 2.6 V, 50 mA | at most 1.3 V | judged at ss_cold only | 1.04 V (ss_cold) | met |
-| psrr at 1 kHz, 1 mA | at least 50 dB | 64.9 dB | 61.7 dB (ff_hot) | met |
-| ground_current at 100 uA | at most 40 uA | 21.2 uA | tt only | met |
-| ground_current_stretch | at most 25 uA | 21.2 uA | tt only | met (stretch) |
-| startup to 1 % | at most 200 us | 4.6 us | 13.2 us (ss_hot) | met |
-| startup_fast | at most 50 us | 4.6 us | 13.2 us | met (stretch) |
-| startup_overshoot | at most 3 % | 0.18 % | 1.52 % (ff_cold) | met (stretch) |
-| model_agreement, the model's undershoot against the transistors' (1 to 50 mA, 300 mOhm) | at most 15 % | 0.67 % | 2.66 % (ss_hot, 1.8 V range) | met |
-| core_area | printed | 10,838 um2 | | printed (stretch) |
-| ground_current_corners (project), 0.1 mA | at most 40 uA | 21.2 uA | 22.1 uA (ff_hot) | met |
-| wake_undershoot (project), 0.1 to 50 mA in 200 ns | at most 120 mV | 16.7 mV | 23.1 mV (ss_hot) | met |
-| wake_settling (project), to 1 % of the 50 mA output | at most 10 us | 0 us | 0 us | met |
-| sleep_overshoot (project), 50 to 0.1 mA in 200 ns | at most 60 mV | 17.5 mV | 25.2 mV (ss_hot) | met |
-| sleep_settling (project), back within 1 % | printed | 33.5 us | 102 us (ss_hot) | printed |
-| release_overshoot (project), 50 to 1 mA, 10 mOhm | at most 20 mV, aim | 17.7 mV | 25.5 mV (ss_hot) | missed (stretch, signoff/pending) |
-| line_transient (project), VIN 2.7 to 3.6 V in 1 us and back, pins at 2.7 V, 0.1 and 50 mA | at most 60 mV | 2.52 mV | 2.94 mV (ff_hot, 50 mA) | met |
-| line_transient_light (project), the same at 0.1 mA | at most 10 mV | 1.89 mV | 2.07 mV (ff_cold) | met |
-| line_settling (project), back within 1 % after each edge | at most 10 us | 0 us | 0 us | met; VOUT never leaves the 1 % band |
-| noise_total (project), 10 Hz to 100 kHz, 1 mA | printed | 93.9 / 137.8 uVrms | tt only | printed |
-| noise_density (project), 1 kHz, 1 mA | printed | 826 / 1237 nV/rtHz | tt only | printed |
-| phase_margin_mismatch (project), 12 samples, 1 to 20 mA | at least 45 deg | 67.2 deg | tt only | met |
-| phase_margin_lag_open (project), NC held 1 V below VIN, 5 and 50 mA | at least 45 deg | 61.0 deg | 57.2 deg (ff_cold, 5 mA) | met |
-| pin_levels (project), pins at 0.7 and 0.3 x VIN | at most 3 % | 0.73 % | 0.90 % (ss_hot) | met |
-| pin_shift (project), change from rail-level pins | at most 0.05 % | 0.0002 % | 0.0004 % | met |
-| shutdown (project), VOUT with EN low, no load | at most 50 mV | 0.008 mV | 5.2 mV (ff_hot) | met |
-| trim_codes (project), every code against its step | at most 0.25 % | 0.12 % | tt only | met |
-| startup_end (project), start-up run's end against the enabled operating point | at most 1 % | 0.0002 % | 0.0004 % | met |
-| tap_ratio (project), divider and mux | at most 0.05 % | 0.002 % | 0.016 % | met |
-| ground_slope (project), K_I from the model bench's block runs | 2800 to 4400 ppm | 3582 to 3633 ppm | tt only | met |
+| function_tt | at most 1.5 % | 0.73 % | 0.73 % (tt only) | met |
+| function | at most 3 % | 0.73 % | 0.9 % (ss_hot) | met |
+| trim_error | at most 1.5 % | | | no value at some conditions (see below) |
+| untrimmed_error | printed | | | printed (stretch) |
+| phase_margin | at least 45 deg | 65.6 deg | 62.3 deg (ff_cold) | met |
+| undershoot | at most 120 mV | | | no value at some conditions (see below) |
+| settling | at most 10 us | | | no value at some conditions (see below) |
+| dropout | at most 800 mV | 437 mV | 594 mV (ss_cold) | met |
+| gate_low | at most 1.3 V |  | 1.01 V (ss_cold only) | met |
+| psrr | at least 50 dB | | | no value at some conditions (see below) |
+| ground_current | at most 40 uA | 22.2 uA | 22.2 uA (tt only) | met |
+| ground_current_stretch | at most 25 uA | 22.2 uA | 22.2 uA (tt only) | printed (stretch) |
+| startup | at most 200 us | 35.8 us | 48.7 us (ss_hot) | met |
+| startup_fast | at most 50 us | 35.8 us | 48.7 us (ss_hot) | printed (stretch) |
+| startup_overshoot | at most 3 % | 0.058 % | 0.072 % (ss_cold) | printed (stretch) |
+| model_agreement | at most 15 % | | | no value at some conditions (see below) |
+| core_area | printed | 24,954 um2 | bounding box | printed (stretch) |
+| ground_current_corners | at most 40 uA | | | no value at some conditions (see below) |
+| wake_undershoot | at most 120 mV | 16.6 mV | 23.1 mV (ss_hot) | met |
+| wake_settling | at most 10 us | 0 us | 0 us | met |
+| sleep_overshoot | at most 60 mV | 17.6 mV | 25.4 mV (ss_hot) | met |
+| sleep_settling | printed | 35.1 us | 104 us (ss_hot) | printed (stretch) |
+| release_overshoot | at most 20 mV | | | printed (stretch) |
+| line_transient | at most 60 mV | 2.38 mV | 2.69 mV (ff_hot) | met |
+| line_transient_light | at most 10 mV | 1.81 mV | 1.95 mV (ff_cold) | met |
+| line_settling | at most 10 us | 0 us | 0 us | met |
+| noise_total | printed | 138 uVrms | 138 uVrms (tt only) | printed (stretch) |
+| noise_density | printed | 1,237 nV/rtHz | 1,237 nV/rtHz (tt only) | printed (stretch) |
+| trim_codes | at most 0.25 % | 0.12 % | 0.12 % (tt only) | met |
+| phase_margin_mismatch | at least 45 deg | | | no value at some conditions (see below) |
+| phase_margin_lag_open | at least 45 deg | 59.1 deg | 55.4 deg (ff_cold) | met |
+| pin_levels | at most 3 % | 0.73 % | 0.9 % (ss_hot) | met |
+| pin_shift | at most 0.05 % | 0.00016 % | 0.00038 % (ff_hot) | met |
+| shutdown | at most 50 mV | 0.0078 mV | 5.18 mV (ff_hot) | met |
+| startup_end | at most 1 % | 0.00016 % | 0.00038 % (ff_hot) | met |
+| tap_ratio | at most 0.05 % | 0.0022 % | 0.016 % (ss_hot) | met |
+| ground_slope | 2800 to 4400 ppm | 3,894 ppm | 3,894 ppm (tt only) | met |
+| short_current | at most 150 mA | 117 mA | 118 mA (ss_hot) | met |
+| short_power | printed | 420 mW | 424 mW (ss_hot) | printed (stretch) |
+| short_recovery | at most 50 us | 34.3 us | 42.7 us (ss_hot) | met |
+| short_recovery_overshoot | at most 3 % | 0.058 % | 0.075 % (ss_cold) | met |
+| limit_onset | at least 60 mA | 108 mA | 104 mA (ss_cold) | met |
+| limit_onset_mismatch | at least 60 mA | 102 mA | 102 mA (tt only) | met |
+| overload_ripple | at most 1 % | 9.9e-06 % | 9.9e-06 % (tt) | met |
+| inrush | at most 150 mA | 96.5 mA | 140 mA (ss_cold) | met |
+| reenable_drop | at most 1 % | 3.59 % | 4.79 % (ff_hot) | missed, open in signoff/pending |
+| reenable_settling | at most 50 us | 8.37 us | 14.6 us (ss_hot) | met |
+| ramp_overshoot | at most 3 % | 0.046 % | 0.06 % (ss_cold) | met |
+| ramp_inrush | at most 150 mA | 129 mA | 145 mA (ss_cold) | met |
+| uvlo_falling | 1.7 to 1.95 V |  | 1.815 (ss_hot) to 1.831 V (ff_cold) | met |
+| uvlo_rising | at most 2.5 V |  | 1.85 V (ss_cold only) | met |
+| brownout_settling | at most 50 us |  | 11.5 us (ff_hot) | met |
+| brownout_overshoot | at most 3 % |  | 0.3 % (ff_cold) | met |
+| en_release | printed | 8.49 us | 8.99 us (ff_cold) | printed (stretch) |
 
 Two figures are given as 1.2 V / 1.8 V range. The core's own configuration,
 `signoff/ldo_core.toml`, passed on the same tree with SIGNOFF PASS: DRC, LVS,
@@ -149,18 +163,7 @@ C extraction, the row core_gain (DC gain from VFB to GATE, at least 48 dB;
 48.6 to 50.3 dB at tt, ss_cold and ff_hot), the area, and its planted layout
 fault.
 
-The iq bench also prints the ground current against load at tt: 20.5, 24.5,
-59.0 and 198.5 uA at 0.1, 1, 10 and 50 mA in the 1.2 V range, which gives
-K_I = 1/280 and Iq,base = 20.1 uA (21.2, 25.4, 60.6, 201.8 uA and 1/276 in
-the 1.8 V range). These include the 1 uA of IBIAS and the current of its
-20 MOhm, which the benches feed from VIN behind the ammeter. At the dropout
-bench's 1 % point (50 mA, 1.8 V range) the ground current is 201 to 239 uA
-over the corners. With EN low the supply current is 1.17 uA at tt and
-1.80 uA at ff_hot, the 1 uA of IBIAS included. Enabling the output draws a
-peak of 605 mA from VIN into the 1 uF at tt and 3.3 V, and 989 mA at ff_cold
-and 3.6 V (startup bench), because the macro has no soft start or current
-limit. An output short at 3.6 V draws 927 mA at ff_cold (curve_short of
-`make curves`).
+In that run nine runs gave no value because their operating point did not converge: at ff_cold in the 1.8 V range the load step (both ESR), PSRR at 3.6 V, the iq bench's 1 mA point and the model bench's block runs; ss_cold trim samples 9 and one more; and tt phase-margin sample 4 at 20 mA in the 1.8 V range. Every other run of those rows met its limit, and the datasheet gives their figures from the runs' own logs. The commits after aa4b727 raise ngspice's Newton iteration limits (itl1=500, itl2=200) in signoff/outpost_rail.toml, with which single runs of the ff_cold cases and of the tt sample converged; the trim bench still lost a sample in a 10-sample run at ss_cold, and trim_error is open in signoff/pending (doc/design_failures.rst). The ground current at 0.1 mA is 21.53 / 22.25 uA at tt, and K_I (ground_slope) 3844 to 3894 ppm with the limit's sense device. The start-up inrush at 3.6 V is at most 139.7 mA and the short current at most 118.1 mA (rows inrush and short_current), where the macro without protection drew 989 mA and 927 mA at ff_cold.
 
 ## Set-up and commands
 
@@ -192,30 +195,9 @@ On a fresh machine:
 | `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`, the core extracted except for the branch-current split, which reads the schematic's devices) and the model bench at tt, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (7 min 1 s on 3 cores for the circuit of c592bbd) |
 | `.ci/run` | installs what the checks use (python3-venv from the distribution where venv or ensurepip is missing), then `make ci`, which makes the virtual environment, regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
-The measured wall time of `.ci/run` on a clean clone on an 8-core machine is
-13 min 4 s and 90 CPU-minutes (5339 s user, 81 s system) for commit 9257978
-(2026-12-25, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash
-.ci/run` on a clean clone with the shared folder beside it, so with the
-distribution's own python3 3.13 first on PATH; spec check 669 s, planted
-faults 57 s). The slower machines of this workplace take about twice the wall
-time for the same CPU time. This revision adds the line bench (40 runs of
-about 10 s) and about 8 s to each of the 60 trim samples, whose sweeps solve
-a few more points afresh with the mux's quiet gate supply (doc/quiet_gate_supply.rst).
-The lock check compared 2 of 2 locked files and passed, and
-`signoff/ldo_core.toml` ended with `SIGNOFF PASS ldo_core: 6 passed; not
-applicable: lef, rebuilt, goals`.
+The measured wall time of `.ci/run` on a clean clone on an 8-core machine is 28 min 28 s and 192.5 CPU-minutes (190 min 46 s user, 1 min 49 s system) for commit aa4b727 (2026-12-26, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` on a clean clone with the shared folder beside it, the distribution's python3 first on PATH; spec check 1409 s, planted faults 211 s). That is within 30 minutes here, but the slower machines of this workplace take about twice the wall time for the same CPU time, so the aim is not met there; the protection rows added about 100 CPU-minutes, most of it the limit bench (34 runs of about 35 s), the supply ramps (16 runs at a 10 ns step) and the 20 start-up runs at 3.6 V. `signoff/ldo_core.toml` ended with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`. The run ended with SIGNOFF FAIL, so no `--release` run was made for this revision: it requires nothing open, and reenable_drop and trim_error are open. A second clean-clone CI run, of 7644a24 (the Newton limits), was still running when these documents were written; its result is in the closing note of this revision, not here.
 
-The release run, `signoff run signoff/outpost_rail.toml --release` in the
-working tree of commit 9257978 (2026-12-25; cells, benches and configuration
-as committed, only documents edited during the run; 14 min 20 s while `make
-curves` ran beside it on 3 cores; spec check 800 s, planted faults 59 s; its
-values.csv identical to the CI run of 9257978), ended with the line
-
-    SIGNOFF PASS outpost_rail: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-
-Nothing of the specification is open. `signoff/pending` holds one project
-row, the missed 20 mV aim of the stretch row release_overshoot, which gates
-nothing.
+`signoff/pending` holds: the missed 20 mV aim of the stretch row release_overshoot; reenable_drop (2.59 to 4.79 % against 1 %, three attempts in doc/protection.rst); trim_error and untrimmed_error (operating points lost in a few trim samples); and the lockout cell ldo_uvlo, which is not drawn.
 
 ## Ports
 
