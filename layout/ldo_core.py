@@ -337,37 +337,37 @@ for net, track_y, left in tracks:
     via("Metal2", "Metal3", bus_x[net], track_y)
     use_column(net, track_y)
 
-# compensation cap XCC under the rows, its terminals next to the bus: top plate (TopMetal1)
-# on EAOUT, bottom plate (Metal5) on NC, as the netlist's XCC COMP NC orders them
 print("ldo_core.py: caps")
-cap_x, cap_y = bus_left - 33.4, -27.0
-place("cmim", {"w": "25u", "l": "25u"}, cap_x, cap_y)
-nc_x, nc_y = cap_x + 27.6, cap_y + 19.0
-eaout_x, eaout_y = cap_x + 30.1, cap_y + 22.0
-for net, stub_x, stub_y in (("NC", nc_x, nc_y), ("EAOUT", eaout_x, eaout_y)):
-    box(METAL2, stub_x - 0.145, stub_y - 0.13, bus_x[net] + 0.145, stub_y + 0.13)
-    via("Metal2", "Metal3", bus_x[net], stub_y)
-    use_column(net, stub_y)
-via("Metal2", "Metal5", nc_x, nc_y, 2, 2)
-box(METAL5, cap_x + 25.3, nc_y - 0.35, nc_x, nc_y + 0.35)
-via("Metal2", "TopMetal1", eaout_x, eaout_y, 2, 2)
-box(TOPMETAL1, cap_x + 24.0, eaout_y - 1.05, eaout_x + 1.05, eaout_y + 1.05)
 
-# soft-start cap XCSS left of XCC, its top beside the first row: top plate (TopMetal1) on
-# SS, bottom plate (Metal5) on GND, as XCSS SS GND orders them; its stubs pass under XCC
+
+def mim(size, x, y, bottom, top, bottom_at, top_at, plate_in):
+    """A cap_cmim of size x size um with its stubs to the bus: bottom plate (Metal5) on the net
+    bottom at bottom_at, top plate (TopMetal1) on top at top_at; plate_in is where each plate's
+    strap starts, inside the cap."""
+    place("cmim", {"w": size, "l": size}, x, y)
+    for net, (stub_x, stub_y) in ((bottom, bottom_at), (top, top_at)):
+        box(METAL2, stub_x - 0.145, stub_y - 0.13, bus_x[net] + 0.145, stub_y + 0.13)
+        via("Metal2", "Metal3", bus_x[net], stub_y)
+        use_column(net, stub_y)
+    (bottom_x, bottom_y), (top_x, top_y) = bottom_at, top_at
+    via("Metal2", "Metal5", bottom_x, bottom_y, 2, 2)
+    box(METAL5, plate_in[0], bottom_y - 0.35, bottom_x, bottom_y + 0.35)
+    via("Metal2", "TopMetal1", top_x, top_y, 2, 2)
+    box(TOPMETAL1, plate_in[1], top_y - 1.05, top_x + 1.05, top_y + 1.05)
+
+
+# compensation cap XCC under the rows, its terminals next to the bus: top plate on EAOUT,
+# bottom plate on NC, as the netlist's XCC COMP NC orders them
+cap_x, cap_y = bus_left - 33.4, -27.0
+mim("25u", cap_x, cap_y, "NC", "EAOUT", (cap_x + 27.6, cap_y + 19.0), (cap_x + 30.1, cap_y + 22.0),
+    (cap_x + 25.3, cap_x + 24.0))
+
+# soft-start cap XCSS left of XCC, its top beside the first row: top plate on SS, bottom plate
+# on GND, as XCSS SS GND orders them; its stubs pass under XCC
 row_left = ROWS[0][0][2][0]["x"] - 1.0
 ramp_x, ramp_y = min(cap_x - 41.6, row_left - 41.0), cap_y
-place("cmim", {"w": "31.6u", "l": "31.6u"}, ramp_x, ramp_y)
-ground_x, ground_y = ramp_x + 34.2, ramp_y + 1.0
-ss_x, ss_y = ramp_x + 36.7, ramp_y + 4.0
-for net, stub_x, stub_y in (("GND", ground_x, ground_y), ("SS", ss_x, ss_y)):
-    box(METAL2, stub_x - 0.145, stub_y - 0.13, bus_x[net] + 0.145, stub_y + 0.13)
-    via("Metal2", "Metal3", bus_x[net], stub_y)
-    use_column(net, stub_y)
-via("Metal2", "Metal5", ground_x, ground_y, 2, 2)
-box(METAL5, ramp_x + 31.9, ground_y - 0.35, ground_x, ground_y + 0.35)
-via("Metal2", "TopMetal1", ss_x, ss_y, 2, 2)
-box(TOPMETAL1, ramp_x + 30.6, ss_y - 1.05, ss_x + 1.05, ss_y + 1.05)
+mim("31.6u", ramp_x, ramp_y, "GND", "SS", (ramp_x + 34.2, ramp_y + 1.0), (ramp_x + 36.7, ramp_y + 4.0),
+    (ramp_x + 31.9, ramp_x + 30.6))
 
 # bus columns and port labels
 for net, (low, high) in column_span.items():
