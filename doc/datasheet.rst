@@ -204,7 +204,7 @@ says otherwise.
      - 117.0
      - mA
    * - start-up inrush, peak VIN current
-     - EN rising, VIN 3.6 V, both ranges, 0.1 and 50 mA (row inrush)
+     - EN rising, VIN 3.6 V, ESR 100 mOhm, both ranges, 0.1 and 50 mA (row inrush); higher with 10 mOhm (see Soft start and re-enable)
      - 37.5
      - 42.0 to 96.5
      - 139.7
@@ -246,6 +246,10 @@ VREF                   0.6 V, source impedance up to 10 kOhm
 IBIAS                  1 uA
 temperature            -40 to 125 C
 =====================  ==========================================
+
+Every figure in this datasheet was run with IBIAS as 1 uA in parallel with
+20 MOhm from VIN, which is 1.12 uA at 3.3 V. The start-up time, the
+amplifier's currents and the current limit scale with IBIAS.
 
 Electrical characteristics
 --------------------------
@@ -515,7 +519,7 @@ the curves run.
      - 35.6 to 35.8
      - 48.7
      - us
-     - 200 (startup); 50 stretch (startup_fast), met
+     - 200 (startup); 50 stretch (startup_fast), met at 1.12 uA of IBIAS, and failing at ss_hot with exactly 1 uA
    * - start-up overshoot
      - same
      - 0
@@ -524,7 +528,7 @@ the curves run.
      - %
      - 3 stretch (startup_overshoot)
    * - start-up inrush
-     - peak VIN current after EN, VIN 3.6 V, 0.1 and 50 mA
+     - peak VIN current after EN, VIN 3.6 V, ESR 100 mOhm, 0.1 and 50 mA
      - 37.5
      - 42.0 to 96.5
      - 139.7
@@ -699,14 +703,17 @@ EN is low or the lockout holds, and then rises at about 20 mV/us
 (`doc/protection.rst`). A start from EN reaches 1 % of the final output
 29.6 to 48.7 us after the edge. At tt the 1 uF draws about 40 mA in the
 1.2 V range and 60 mA in the 1.8 V range on top of the load while it ramps.
-The peak VIN current is 37.5 to 139.7 mA at 3.6 V, highest at ss_cold in the
-1.8 V range at 50 mA.
+With 100 mOhm of ESR the peak VIN current is 37.5 to 139.7 mA at 3.6 V,
+highest at ss_cold in the 1.8 V range at 50 mA. With 10 mOhm of ESR the peak
+at ss_cold and 3.6 V is higher, in the 1.2 V range and at 0.1 mA too, and it
+fails the 150 mA of the row inrush, which runs at 100 mOhm only.
 
 .. image:: curves/inrush.png
    :alt: VOUT and VIN current at enable, VIN 3.6 V, tt and ff_cold, 0.1 and 50 mA
 
 `inrush.png` shows the start-up at 3.6 V, tt and ff_cold, 0.1 and 50 mA, in
-both ranges (`curve_inrush`, curves run), where the peak is 42.0 to 109.8 mA.
+both ranges with 100 mOhm of ESR (`curve_inrush`, curves run), where the
+peak is 42.0 to 109.8 mA.
 
 If EN goes low only briefly, the output is still charged when EN returns.
 The bias then restarts from the 1 uA of IBIAS, and the pass device carries
@@ -806,9 +813,9 @@ total (curve_ground_split)                20.49 uA      21.21 uA
 iq bench, signoff run of c592bbd          20.49 uA      21.21 uA
 ========================================  ============  ============
 
-The 20 MOhm of the bench's IBIAS source adds 0.12 uA to the 1 uA, and every
-amplifier current scales with that 1.12 uA. The tail's 4.64 uA and the
-load mirror's 4.19 uA meet in the folding sinks XMN3 and XMN4, about 4.4 uA
+The first branch is the benches' IBIAS source (see Recommended operating
+conditions), and every amplifier current scales with it. The tail's 4.64 uA
+and the load mirror's 4.19 uA meet in the folding sinks XMN3 and XMN4, about 4.4 uA
 each. The rest was the channel current of the enable and pin inverters and
 of the off switches.
 
@@ -987,8 +994,10 @@ want::
                 .iload(iload), .vout(vout), .ivin(ivin));
 
 The defaults in the file are the model bench's extraction at tt in the 1.2 V
-range on the cells of aa4b727 with the core's schematic, as its header says.
-For any other corner or range, include the `params.svh` of that run.
+range on the cells of aa4b727. They follow the core's schematic, not its
+layout. For the drawn core, include the `params.svh` of the model bench's
+run, at tt too, and for any other corner or range the `params.svh` of that
+run.
 `make model` lints the model and runs `model/tb_outpost_rail.sv`, which
 checks every code in both ranges against its programmed value and its step
 from code 8, EN low from power-up and with a load, start-up, a load sweep,

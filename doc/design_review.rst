@@ -332,8 +332,8 @@ signoff/outpost_rail.toml` on that commit's tree, core extracted, verdict SIGNOF
    * - K1
      - Inrush at enable: the soft start begins behind the output while ea_out slews from VIN, and the catch-up current is not in the budget (estimated 50 to 600 mA on top of the ramp).
      - serious
-     - Not changed: the limit clips the catch-up. CI run of aa4b727: inrush 37.5 to 139.7 mA at 3.6 V over the corners, supply-ramp current at most 144.7 mA.
-     - inrush, ramp_inrush
+     - Not changed: the limit clips the catch-up. CI run of aa4b727: inrush 37.5 to 139.7 mA at 3.6 V over the corners with 100 mOhm of ESR, supply-ramp current at most 144.7 mA. With 10 mOhm the inrush fails 150 mA at ss_cold.
+     - inrush (100 mOhm only), ramp_inrush
    * - K2
      - Re-enable after 2 us at 50 mA falls 4 to 8 %: SS reset to VFB starts the reference below VFB, the lockout rebuilds its output, and the bias restarts from IBIAS.
      - serious

@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 // The defaults are the extraction at tt (3.3 V, 27 C) in the 1.2 V range, from the model bench
-// on the cells of this release with the core's schematic; an instance for another corner takes
-// the params.svh that the bench writes into its run folder.
+// on the cells of this release. They follow the core's schematic, not its layout. For the drawn
+// core, include the params.svh of the model bench's run, at tt too; an instance for another
+// corner or range takes the params.svh that the bench writes into that run's folder.
 module outpost_rail #(
     // time step of the state update, in ns
     parameter int DT_NS = 1,

@@ -146,7 +146,7 @@ at each corner. Rows in signoff/pending are open: the table says so.
 | limit_onset | at least 60 mA | 108 mA | 104 mA (ss_cold) | met |
 | limit_onset_mismatch | at least 60 mA | 102 mA | 102 mA (tt only) | met |
 | overload_ripple | at most 1 % | 9.9e-06 % | 9.9e-06 % (tt) | met |
-| inrush | at most 150 mA | 96.5 mA | 140 mA (ss_cold) | met |
+| inrush | at most 150 mA | 96.5 mA | 140 mA (ss_cold) | met at ESR 100 mOhm, the only ESR the row runs; fails at ss_cold with 10 mOhm |
 | reenable_drop | at most 1 % | 3.59 % | 4.79 % (ff_hot) | missed, open in signoff/pending |
 | reenable_settling | at most 50 us | 8.37 us | 14.6 us (ss_hot) | met |
 | ramp_overshoot | at most 3 % | 0.046 % | 0.06 % (ss_cold) | met |
@@ -163,7 +163,7 @@ C extraction, the row core_gain (DC gain from VFB to GATE, at least 48 dB;
 48.6 to 50.3 dB at tt, ss_cold and ff_hot), the area, and its planted layout
 fault.
 
-In that run nine runs gave no value because their operating point did not converge: at ff_cold in the 1.8 V range the load step (both ESR), PSRR at 3.6 V, the iq bench's 1 mA point and the model bench's block runs; ss_cold trim samples 9 and one more; and tt phase-margin sample 4 at 20 mA in the 1.8 V range. Every other run of those rows met its limit, and the datasheet gives their figures from the runs' own logs. The commits after aa4b727 raise ngspice's Newton iteration limits (itl1=500, itl2=200) in signoff/outpost_rail.toml, with which single runs of the ff_cold cases and of the tt sample converged; the trim bench still lost a sample in a 10-sample run at ss_cold, and trim_error is open in signoff/pending (doc/design_failures.rst). The ground current at 0.1 mA is 21.53 / 22.25 uA at tt, and K_I (ground_slope) 3844 to 3894 ppm with the limit's sense device. The start-up inrush at 3.6 V is at most 139.7 mA and the short current at most 118.1 mA (rows inrush and short_current), where the macro without protection drew 989 mA and 927 mA at ff_cold.
+In that run nine runs gave no value because their operating point did not converge: at ff_cold in the 1.8 V range the load step (both ESR), PSRR at 3.6 V, the iq bench's 1 mA point and the model bench's block runs; ss_cold trim samples 9 and one more; and tt phase-margin sample 4 at 20 mA in the 1.8 V range. Every other run of those rows met its limit, and the datasheet gives their figures from the runs' own logs. The commits after aa4b727 raise ngspice's Newton iteration limits (itl1=500, itl2=200) in signoff/outpost_rail.toml, with which single runs of the ff_cold cases and of the tt sample converged; the trim bench still lost a sample in a 10-sample run at ss_cold, and trim_error is open in signoff/pending (doc/design_failures.rst). The ground current at 0.1 mA is 21.53 / 22.25 uA at tt, and K_I (ground_slope) 3844 to 3894 ppm with the limit's sense device. The start-up inrush at 3.6 V with 100 mOhm of ESR is at most 139.7 mA and the short current at most 118.1 mA (rows inrush and short_current), where the macro without protection drew 989 mA and 927 mA at ff_cold.
 
 ## Set-up and commands
 
