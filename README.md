@@ -146,7 +146,7 @@ at each corner. Rows in signoff/pending are open: the table says so.
 | limit_onset | at least 60 mA | 108 mA | 104 mA (ss_cold) | met |
 | limit_onset_mismatch | at least 60 mA | 102 mA | 102 mA (tt only) | met |
 | overload_ripple | at most 1 % | 9.9e-06 % | 9.9e-06 % (tt) | met |
-| inrush | at most 150 mA | 96.5 mA | 140 mA (ss_cold) | met at ESR 100 mOhm, the only ESR the row runs; fails at ss_cold with 10 mOhm |
+| inrush | at most 150 mA | 96.5 mA | 140 mA (ss_cold) | met at ESR 100 mOhm, the only ESR the row runs (datasheet, Soft start) |
 | reenable_drop | at most 1 % | 3.59 % | 4.79 % (ff_hot) | missed, open in signoff/pending |
 | reenable_settling | at most 50 us | 8.37 us | 14.6 us (ss_hot) | met |
 | ramp_overshoot | at most 3 % | 0.046 % | 0.06 % (ss_cold) | met |
@@ -195,9 +195,9 @@ On a fresh machine:
 | `make curves` | reruns the datasheet's curve benches (`doc/curves/curves.toml`, the core extracted except for the branch-current split, which reads the schematic's devices) and the model bench at tt, then draws `doc/curves/*.png` and `doc/curves/figures.csv`, outside CI (7 min 1 s on 3 cores for the circuit of c592bbd) |
 | `.ci/run` | installs what the checks use (python3-venv from the distribution where venv or ensurepip is missing), then `make ci`, which makes the virtual environment, regenerates the divider and mux netlists and compares them, runs the unit tests, runs `make model`, draws the core, prints `signoff/pending`, and runs `signoff run` on `signoff/ldo_core.toml` and `signoff/outpost_rail.toml` whole |
 
-The measured wall time of `.ci/run` on a clean clone on an 8-core machine is 28 min 28 s and 192.5 CPU-minutes (190 min 46 s user, 1 min 49 s system) for commit aa4b727 (2026-12-26, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true bash .ci/run` on a clean clone with the shared folder beside it, the distribution's python3 first on PATH; spec check 1409 s, planted faults 211 s). That is within 30 minutes here, but the slower machines of this workplace take about twice the wall time for the same CPU time, so the aim is not met there; the protection rows added about 100 CPU-minutes, most of it the limit bench (34 runs of about 35 s), the supply ramps (16 runs at a 10 ns step) and the 20 start-up runs at 3.6 V. `signoff/ldo_core.toml` ended with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`. The run ended with SIGNOFF FAIL, so no `--release` run was made for this revision: it requires nothing open, and reenable_drop and trim_error are open. A second clean-clone CI run, of commit 7644a24 (the Newton iteration limits itl1=500 and itl2=200, same command), took 39 min 2 s and 263.4 CPU-minutes (260 min 53 s user, 2 min 30 s system; the datasheet's curve runs shared the machine for part of it, and the higher limits slow the operating points) and ended with `SIGNOFF OPEN outpost_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0): every row had its values except trim_error, which lost ss_cold and ss_hot sample 4, and reenable_drop missed as before; the rows that had no value in the run of aa4b727 met their limits (undershoot at most 21.1 mV, psrr at least 62.9 dB, model_agreement at most 4.1 %, ground_current_corners at most 23.5 uA, phase_margin_mismatch at least 65.5 deg). Its wall time is over the 30-minute aim.
+The measured wall time of `.ci/run` on a clean clone on an 8-core machine is 58 min 6 s and 403.8 CPU-minutes (400 min 8 s user, 3 min 38 s system) for commit 48099b1 (2026-12-26, `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= CI=true PDK_ROOT=/opt/pdk bash .ci/run` on a clean clone with the shared folder beside it, the distribution's python3 first on PATH; spec check 2961 s, planted faults 425 s). Without PDK_ROOT the run stops at the core's layout with `ldo_core.py: PDK_ROOT is not set`. The run is over the 30-minute aim. Its circuits, benches and Newton limits are those of 7644a24, whose clean-clone run in an earlier session took 39 min 2 s and 263.4 CPU-minutes, so this run needed about 1.5 times the CPU time for the same work, and neither met the aim. `signoff/ldo_core.toml` ended with `SIGNOFF PASS ldo_core: 6 passed; not applicable: lef, rebuilt, goals`, and `signoff/outpost_rail.toml` with `SIGNOFF OPEN outpost_rail (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (exit 0). Every row had its values except trim_error and the printed untrimmed_error, which lost ss_cold and ss_hot sample 4, and reenable_drop missed as before. No `--release` run was made, because it requires nothing open.
 
-`signoff/pending` holds: the missed 20 mV aim of the stretch row release_overshoot; reenable_drop (2.59 to 4.79 % against 1 %, three attempts in doc/protection.rst); trim_error and untrimmed_error (operating points lost in a few trim samples); and the lockout cell ldo_uvlo, which is not drawn.
+`signoff/pending` holds: the missed 20 mV aim of the stretch row release_overshoot; reenable_drop (2.59 to 4.79 % against 1 %, three attempts in doc/protection.rst); trim_error (operating points lost in two trim samples, which the printed row untrimmed_error loses too); and the lockout cell ldo_uvlo, which is not drawn.
 
 ## Ports
 
